@@ -6,7 +6,7 @@ CONFIG := signoff/eskdualbandpa.toml
 
 .PHONY: test pytest signoff sim sizing probes plots clean
 
-test: probes pytest signoff
+test: probes pytest extract signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -31,5 +31,27 @@ probes:
 plots:
 	$(PYTHON) scripts/plot_waveforms.py
 
+.PHONY: layout extract layout-png
+PDK_ROOT ?= /opt/pdk
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout:
+	@mkdir -p build/layout && rm -f build/layout/pa_core.gds
+	@echo "make: magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pa_core.tcl"
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pa_core.tcl < /dev/null | grep -v '^Diagnostic'
+	@test -s build/layout/pa_core.gds
+
+# Magic's extraction, with the parallel fingers merged for the whole-circuit benches
+extract: layout
+	signoff extract signoff/pa_core.toml pa_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/pa_core.spice build/extracted/pa_core_merged.spice
+
+layout-png: layout
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/pa_core.gds doc/pa_core_layout.png --width 1000
+
 clean:
 	rm -rf build spec
+
+.PHONY: crossings
+crossings: extract
+	$(PYTHON) scripts/crossings.py

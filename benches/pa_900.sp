@@ -13,7 +13,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(rfout) v(vddpa) i(vvddpa) v(vdd) i(vvdd) v(xdut.drain)
+wrdata waves.txt v(rfout) v(vddpa) i(vvddpa) v(vdd) i(vvdd) v(xdut.drain) v(xdut.g1)
 .endc
 
 .include benches/stress_probes.inc

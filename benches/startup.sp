@@ -57,6 +57,9 @@ let idle_ma = -(idle_a + idle_stage_a)*1e3
 let off_ua = -(off_a + off_stage_a)*1e6
 print idle_ma off_ua
 
+* Check that g1 rests low with en low
+meas tran g1_off_v max v(g1) from=500n to=600n
+
 * Check the bias taps
 meas tran vb3_v find v(vb3) at=400n
 meas tran vb4_v find v(vb4) at=400n

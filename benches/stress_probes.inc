@@ -11,9 +11,17 @@
 .save v(xdut.xbuffer.band_b)
 .save v(xdut.xbuffer.band_buf)
 .save v(xdut.xbuffer.band_filt)
+.save v(xdut.xbuffer.det)
+.save v(xdut.xbuffer.det_b)
 .save v(xdut.xbuffer.en_b)
 .save v(xdut.xbuffer.en_filt)
+.save v(xdut.xbuffer.en_stack1)
+.save v(xdut.xbuffer.en_stack2)
 .save v(xdut.xbuffer.in)
+.save v(xdut.xbuffer.sense_n)
+.save v(xdut.xbuffer.sense_p)
+.save v(xdut.xbuffer.supply_ok)
+.save v(xdut.xbuffer.supply_raw)
 .save v(xdut.xbuffer.tail)
 .save v(xdut.xcore.cg)
 .save v(xdut.xcore.gate3)
@@ -27,223 +35,324 @@
 .save v(xdut.xswitch.n4)
 
 .control
+if $?stress_runs = 0
+set stress_runs = ( $curplot )
+end
 let vdg_hv_max_v = 0
-let probe = vecmax(abs(v(xdut.drain)-v(xdut.xcore.cg)))
-if probe > vdg_hv_max_v
-let vdg_hv_max_v = probe
-end
-let probe = vecmax(abs(v(xdut.xcore.n3)-v(xdut.xcore.gate3)))
-if probe > vdg_hv_max_v
-let vdg_hv_max_v = probe
-end
-let probe = vecmax(abs(v(xdut.xswitch.n4)-v(xdut.xswitch.gate4)))
-if probe > vdg_hv_max_v
-let vdg_hv_max_v = probe
-end
 let vpair_lv_max_v = 0
-let probe = vecmax(abs(v(vdd_pad)-v(xdut.en_drv)))
+foreach run $stress_runs
+let probe = vecmax(abs({$run}.v(xdut.drain)-{$run}.v(xdut.xcore.cg)))
+if probe > vdg_hv_max_v
+let vdg_hv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xcore.n3)-{$run}.v(xdut.xcore.gate3)))
+if probe > vdg_hv_max_v
+let vdg_hv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xswitch.n4)-{$run}.v(xdut.xswitch.gate4)))
+if probe > vdg_hv_max_v
+let vdg_hv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(vss_pad)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vdd_pad)-v(xdut.g1)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.en_drv)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vdd_pad)-v(xdut.g3)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.g1)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vdd_pad)-v(xdut.g4)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.g3)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vdd_pad)-v(xdut.x)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.g4)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vdd_pad)-v(xdut.xbuffer.band_b)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.x)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vdd_pad)-v(xdut.xbuffer.band_buf)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xbuffer.band_b)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vdd_pad)-v(xdut.xbuffer.band_filt)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xbuffer.band_buf)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vdd_pad)-v(xdut.xbuffer.en_b)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xbuffer.band_filt)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vdd_pad)-v(xdut.xbuffer.en_filt)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xbuffer.det)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vdd_pad)-v(xdut.xbuffer.in)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xbuffer.det_b)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vdd_pad)-v(xdut.xdriver.n1)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xbuffer.en_b)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vdd_pad)-v(xdut.xdriver.n2)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xbuffer.en_filt)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vdd_pad)-v(xdut.xdriver.n3)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xbuffer.in)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.en_drv)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xbuffer.sense_p)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.g1)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xbuffer.supply_ok)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.g3)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xbuffer.supply_raw)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.g4)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xbuffer.tail)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.x)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xdriver.n1)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.xbuffer.band_b)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xdriver.n2)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.xbuffer.band_buf)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xdriver.n3)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.xbuffer.band_filt)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xdriver.stack)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.xbuffer.en_b)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.en_drv)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.xbuffer.en_filt)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.g1)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.xbuffer.in)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.g3)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.xbuffer.tail)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.g4)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.xcore.mid)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.x)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.xdriver.n1)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xbuffer.band_b)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.xdriver.n2)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xbuffer.band_buf)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.xdriver.n3)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xbuffer.band_filt)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(vss_pad)-v(xdut.xdriver.stack)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xbuffer.det)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.en_drv)-v(xdut.x)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xbuffer.det_b)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.en_drv)-v(xdut.xbuffer.en_b)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xbuffer.en_b)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.en_drv)-v(xdut.xbuffer.tail)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xbuffer.en_filt)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.en_drv)-v(xdut.xdriver.n1)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xbuffer.en_stack1)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.en_drv)-v(xdut.xdriver.stack)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xbuffer.en_stack2)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.g1)-v(xdut.xcore.mid)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xbuffer.in)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.g1)-v(xdut.xdriver.n3)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xbuffer.sense_n)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.g3)-v(xdut.xbuffer.band_buf)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xbuffer.supply_ok)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.g4)-v(xdut.xbuffer.band_b)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xbuffer.supply_raw)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.x)-v(xdut.xbuffer.in)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xbuffer.tail)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.x)-v(xdut.xbuffer.tail)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xcore.mid)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.x)-v(xdut.xdriver.n1)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xdriver.n1)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.x)-v(xdut.xdriver.stack)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xdriver.n2)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.xbuffer.band_b)-v(xdut.xbuffer.band_buf)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xdriver.n3)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.xbuffer.band_b)-v(xdut.xbuffer.band_filt)))
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xdriver.stack)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.xbuffer.en_b)-v(xdut.xbuffer.en_filt)))
+let probe = vecmax(abs({$run}.v(xdut.en_drv)-{$run}.v(xdut.xbuffer.en_b)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.xbuffer.in)-v(xdut.xbuffer.tail)))
+let probe = vecmax(abs({$run}.v(xdut.en_drv)-{$run}.v(xdut.xdriver.n1)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.xdriver.n1)-v(xdut.xdriver.n2)))
+let probe = vecmax(abs({$run}.v(xdut.en_drv)-{$run}.v(xdut.xdriver.stack)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.xdriver.n1)-v(xdut.xdriver.stack)))
+let probe = vecmax(abs({$run}.v(xdut.g1)-{$run}.v(xdut.xcore.mid)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs(v(xdut.xdriver.n2)-v(xdut.xdriver.n3)))
+let probe = vecmax(abs({$run}.v(xdut.g1)-{$run}.v(xdut.xdriver.n3)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.g3)-{$run}.v(xdut.xbuffer.band_buf)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.g4)-{$run}.v(xdut.xbuffer.band_b)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.x)-{$run}.v(xdut.xbuffer.in)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.x)-{$run}.v(xdut.xbuffer.tail)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.x)-{$run}.v(xdut.xdriver.n1)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.x)-{$run}.v(xdut.xdriver.stack)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xbuffer.band_b)-{$run}.v(xdut.xbuffer.band_buf)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xbuffer.band_b)-{$run}.v(xdut.xbuffer.band_filt)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xbuffer.det)-{$run}.v(xdut.xbuffer.det_b)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xbuffer.det)-{$run}.v(xdut.xbuffer.sense_p)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xbuffer.det_b)-{$run}.v(xdut.xbuffer.supply_raw)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xbuffer.en_b)-{$run}.v(xdut.xbuffer.en_filt)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xbuffer.en_b)-{$run}.v(xdut.xbuffer.en_stack1)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xbuffer.en_b)-{$run}.v(xdut.xbuffer.supply_ok)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xbuffer.en_b)-{$run}.v(xdut.xbuffer.supply_raw)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xbuffer.en_filt)-{$run}.v(xdut.xbuffer.en_stack1)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xbuffer.en_stack1)-{$run}.v(xdut.xbuffer.en_stack2)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xbuffer.en_stack1)-{$run}.v(xdut.xbuffer.supply_raw)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xbuffer.en_stack2)-{$run}.v(xdut.xbuffer.supply_ok)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xbuffer.en_stack2)-{$run}.v(xdut.xbuffer.supply_raw)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xbuffer.in)-{$run}.v(xdut.xbuffer.tail)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xdriver.n1)-{$run}.v(xdut.xdriver.n2)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xdriver.n1)-{$run}.v(xdut.xdriver.stack)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xdriver.n2)-{$run}.v(xdut.xdriver.n3)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
 end
 print vdg_hv_max_v vpair_lv_max_v
 .endc

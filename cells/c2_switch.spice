@@ -2,13 +2,13 @@
 
 .subckt c2_switch b g4 vb4 vss
 
-* switched capacitor, 4 x 0.69 pF
-xcswa b n4 sky130_fd_pr__cap_mim_m3_1 w=18.41 l=18.41 ; C_sw from classe.py
-xcswb b n4 sky130_fd_pr__cap_mim_m3_1 w=18.41 l=18.41
-xcswc b n4 sky130_fd_pr__cap_mim_m3_1 w=18.41 l=18.41
-xcswd b n4 sky130_fd_pr__cap_mim_m3_1 w=18.41 l=18.41
+* Switched capacitor, 4 x 0.49 pF
+xcswa b n4 sky130_fd_pr__cap_mim_m3_1 w=15.52 l=15.52
+xcswb b n4 sky130_fd_pr__cap_mim_m3_1 w=15.52 l=15.52
+xcswc b n4 sky130_fd_pr__cap_mim_m3_1 w=15.52 l=15.52
+xcswd b n4 sky130_fd_pr__cap_mim_m3_1 w=15.52 l=15.52
 
-* shunt switch, on at 1.8 GHz
+* Shunt switch, on at 1.8 GHz
 xrg4 g4 gate4 vss sky130_fd_pr__res_high_po w=0.35 l=11 ; about 10 kohm, keeps the Cgd ripple on the gate off the 1.8 V driver
 xm4a n4 gate4 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58 ; 8000 um in all, about 0.5 ohm, halves the switch loss at 1.8 GHz against 4000 um
 xm4b n4 gate4 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58

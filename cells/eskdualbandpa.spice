@@ -8,9 +8,8 @@ xcore drain g1 g3 vb3 vdd vss pa_core
 xswitch b g4 vb4 vss c2_switch
 xnetwork vddpa drain b rfout vss output_network
 
-* estimated wire loads
-cwire_g1 g1 vss 60f ; 150 um wide bus along the M1 array
-cwire_drain drain vss 40f ; drain bus to the pad
+* estimated wire loads outside the drawn core
+cwire_drain drain vss 40f ; drain from the core's edge to the choke and L2
 cwire_b b vss 30f
 cwire_g3 g3 vss 10f
 cwire_g4 g4 vss 15f

@@ -6,9 +6,14 @@
 * sits above the rest level of x. With no input, and with the bleed in bias_buffer, the chain then
 * settles with g1 low and the switch off.
 xp1a n1 x vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=30 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74 ; strong pull-up lifts the trip point
-xp1b n1 en_drv vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; only holds n1 high while disabled
+xp1b n1 en_drv vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; holds n1 high while disabled, wide so that x's edges kick it no more than 0.06 V above vdd
 xn1a n1 x stack vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half the input inverter's nfet, light load on x
 xn1b stack en_drv vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; same 1:3 stack as the input inverter's foot
+
+* Hold the stack node while disabled
+* With en low and a live carrier on x, the stack node would float and be pumped below vss by x's
+* edges. The hold pulls it to vdd, where n1 already sits, so it carries no current.
+xhold stack en_drv vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide enough to settle the kick within an edge
 
 * Skew the second stage high
 * Its high trip point catches the slow falling edge of n1 early and restores the duty cycle.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Class-E sizing"""
+"""Class-E sizing and network search"""
 
 import argparse
 import itertools
@@ -8,37 +8,57 @@ import math
 import os
 import re
 import subprocess
+import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pout  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 TUNED = ROOT / "scripts" / "classe_tuned.json"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 
 LOW, HIGH = 0.9e9, 1.8e9
+BENCH = {LOW: "pa_900", HIGH: "pa_1800"}
 Q_LOW = 2.0
 COIL_Q, BONDWIRE_Q, BONDWIRE_L = 10.0, 30.0, 1e-9
 CHOKE_DC_OHM = 0.5
 CHOKE_TIMES = 20.0
-CHOKE_HENRY = 47e-9
+CHOKE_SHUNT_TERM = 0.6
+SWITCH_LOSS = 1.365
 K_SHUNT = 3.56
+CLASS_E_PEAK = 3.56
+BIAS_SHARE = 15 / 19
 LOAD = 50.0
 M4_RON, M4_COFF = 0.53, 3.1e-12
-CORNERS = {"tt": ("tt", 27, 1.8), "ss_hot": ("ss", 85, 1.71), "ff_cold": ("ff", -40, 1.89)}
-TARGET_DBM = {LOW: 14.0, HIGH: 13.0}
-MARGIN_DB = 0.0
 UNIT_UM = 280.0
+MIM_F_PER_UM2 = 2e-15
+RECORD_NS = 80e-9
+
+# process, temperature, supply, res and cap
+CORNERS = {"tt": ("tt", 27, 1.8, "typical"), "ss_hot": ("ss", 85, 1.71, "high"),
+           "ss_cold": ("ss", -40, 1.71, "high"), "ff_cold": ("ff", -40, 1.89, "low")}
+
+# the specification's rows, and the switching goal of the search
+TARGET_DBM = {LOW: 14.0, HIGH: 13.0}
+TARGET_DE = {LOW: 30.0, HIGH: 20.0}
+PDC_MW = 200.0
+VON_GOAL = 0.25
+NAMES = ("lchoke", "l2", "c2", "ls", "lp", "csw")
+SCALES = {"lchoke": (1e9, "nH"), "l2": (1e9, "nH"), "c2": (1e12, "pF"), "ls": (1e9, "nH"),
+          "lp": (1e9, "nH"), "csw": (1e12, "pF")}
 
 
 def omega(frequency):
     return 2 * math.pi * frequency
 
 
-def ngspice(deck, folder):
-    path = Path(folder) / "deck.sp"
+def ngspice(deck, folder, name="deck.sp"):
+    path = Path(folder) / name
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     if done.returncode or re.search(r"^\s*(Error|error:)", done.stdout, re.M):
@@ -47,9 +67,22 @@ def ngspice(deck, folder):
 
 
 def header(corner):
-    process, temp, vdd = CORNERS[corner]
-    return f"* classe {corner}\n.lib {LIBRARY} {process}\n.temp {temp}\n.param vdd={vdd}\n"
+    """The kit's models for a corner, loaded file by file."""
+    process, temp, vdd, rescap = CORNERS[corner]
+    level = {"typical": "nom"}.get(rescap, rescap)
+    lines = [f"* classe {corner}",
+             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    for name in (f"parameters_fet_{process}", f"parameters_res_{level}", f"parameters_cap_{level}", "models_global",
+                 "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
+        lines.append(f".include {KIT}/continuous/{name}.spice")
+    lines += [f".include {KIT}/corners/{process}.spice", f".include {KIT}/corners/{process}/specialized_cells.spice",
+              f".include {KIT}/rescap/res_{rescap}__cap_{rescap}.spice",
+              f".include {KIT}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
+              f".temp {temp}", f".param vdd={vdd}", ".option method=gear reltol=1e-3"]
+    return "\n".join(lines) + "\n"
 
+
+# Stack characterisation
 
 def characterise(corner):
     """Ron and charge per um of the M1/M2 stack and of an off g5v0d10v5."""
@@ -76,253 +109,257 @@ def sokal(q):
     return power, shunt, series
 
 
-def coil(inductance, frequency):
-    return 1j * omega(frequency) * inductance + omega(frequency) * inductance / COIL_Q
+def optimum_resistance(c_shunt, frequency, q, choke):
+    """R for which Sokal's shunt capacitance, less the choke's term, equals c_shunt."""
+    _, shunt, _ = sokal(q)
+    return shunt / (frequency * (c_shunt - CHOKE_SHUNT_TERM / (omega(frequency) ** 2 * choke)))
 
 
-def network_impedance(values, frequency, switch_on):
-    """Impedance at node A (after L2) of C2, Ls, the switched Csw at B and Lp at the port."""
-    c2, ls, csw, lp = values
-    w = omega(frequency)
-    load = LOAD + 1j * w * BONDWIRE_L + w * BONDWIRE_L / BONDWIRE_Q
-    port = 1 / (1 / load + 1 / coil(lp, frequency))
-    switch = 1 / (1j * w * csw) + (M4_RON if switch_on else 1 / (1j * w * M4_COFF))
-    node_b = 1 / (1 / (coil(ls, frequency) + port) + 1 / switch)
-    return node_b + 1 / (1j * w * c2)
+# Linear model of the load network
+
+def coil(inductance, frequency, band):
+    """A coil whose Q of 10 is set at its band's carrier."""
+    return 1j * omega(frequency) * inductance + omega(band) * inductance / COIL_Q
 
 
-def solve_network(resistance, l2):
-    """Element values that give Sokal's load at both bands, by Newton steps on log values."""
+def drain_model(values, frequency, band):
+    """Impedance at the drain of the choke, L2, C2, Ls, Lp, the bondwire and Csw with M4 as R or C."""
+    load = LOAD + 1j * omega(frequency) * BONDWIRE_L + omega(band) * BONDWIRE_L / BONDWIRE_Q
+    port = 1 / (1 / load + 1 / coil(values["lp"], frequency, band))
+    switch = 1 / (1j * omega(frequency) * values["csw"])
+    switch += M4_RON if band == HIGH else 1 / (1j * omega(frequency) * M4_COFF)
+    node_b = 1 / (1 / (coil(values["ls"], frequency, band) + port) + 1 / switch)
+    network = coil(values["l2"], frequency, band) + node_b + 1 / (1j * omega(frequency) * values["c2"])
+    choke = 1 / (1 / (1j * omega(frequency) * values["lchoke"] + CHOKE_DC_OHM)
+                 + 1 / (omega(band) * values["lchoke"] * COIL_Q))
+    return 1 / (1 / network + 1 / choke)
+
+
+def solve_network(targets, l2, choke):
+    """C2, Ls, Lp and Csw that present the target impedance at the drain in each band."""
+    def values_of(logs):
+        return dict(zip(("c2", "ls", "lp", "csw"), np.exp(logs)), lchoke=choke, l2=l2)
+
     def residual(logs):
-        values = np.exp(logs)
-        result = []
-        for frequency, q, on in ((LOW, Q_LOW, False), (HIGH, 2 * Q_LOW, True)):
-            _, _, series = sokal(q)
-            needed = resistance + 1j * (q - 1 / series) * resistance - coil(l2, frequency)
-            error = network_impedance(values, frequency, on) - needed
-            result += [error.real, error.imag]
-        return np.array(result)
+        errors = [drain_model(values_of(logs), band, band) - targets[band] for band in (LOW, HIGH)]
+        return np.array([part for error in errors for part in (error.real, error.imag)])
 
-    for start in itertools.product([1e-12, 3e-12, 10e-12], [1e-9, 3e-9], [1e-12, 3e-12, 10e-12], [2e-9, 6e-9]):
-        logs = np.log(start)
-        for _ in range(100):
+    for start in itertools.product([2e-12, 5e-12, 12e-12], [0.2e-9, 1e-9, 3e-9], [3e-9, 8e-9], [2e-12, 6e-12]):
+        logs = np.log(np.array(start))
+        for _ in range(60):
             error = residual(logs)
             jacobian = np.array([(residual(logs + step) - error) / 1e-6 for step in np.eye(4) * 1e-6]).T
-            logs += np.clip(np.linalg.lstsq(jacobian, -error, rcond=None)[0], -0.5, 0.5)
-        if np.max(abs(residual(logs))) < 1e-6:
-            return np.exp(logs)
-    raise SystemExit(f"classe: no network solution at R = {resistance} ohm")
+            logs += np.clip(np.linalg.lstsq(jacobian, -error, rcond=None)[0], -0.4, 0.4)
+        if np.max(abs(residual(logs))) < 1e-3:
+            return values_of(logs)
+    return None
 
 
-def network_efficiency(values, l2, frequency, on):
-    """Share of the power into L2 that reaches the 50 ohm load."""
-    w = omega(frequency)
-    z_a = network_impedance(values, frequency, on)
-    c2, ls, csw, lp = values
-    v_b = z_a - 1 / (1j * w * c2)
-    load = LOAD + 1j * w * BONDWIRE_L + w * BONDWIRE_L / BONDWIRE_Q
-    port = 1 / (1 / load + 1 / coil(lp, frequency))
-    current = v_b / (coil(ls, frequency) + port) * port / load
-    return 0.5 * abs(current) ** 2 * LOAD / (0.5 * (z_a.real + w * l2 / COIL_Q))
+# Cells with a candidate network
+
+def mim_side(capacitance, units):
+    return math.sqrt(capacitance / units / MIM_F_PER_UM2) - 0.15
 
 
-def stack_size(resistance, tt, corner):
-    """Widths and C3 for the high band's shunt capacitance at this R."""
-    _, shunt_high, _ = sokal(2 * Q_LOW)
-    choke = CHOKE_TIMES * resistance / omega(LOW)
-    c_high = shunt_high / (HIGH * resistance) + 0.6 / (omega(HIGH) ** 2 * choke)
-    m = (K_SHUNT + 1) / (K_SHUNT * (K_SHUNT - 1))
-    c_stack = c_high / (1 + m * K_SHUNT / (1 + K_SHUNT))
-    swing = 3.56 * CORNERS["tt"][2]
-    width = c_stack / per_um(tt, "stack", swing)
-    width_m3 = m * c_stack / per_um(tt, "hv", 0.78 * swing)
-    ron = corner["ron_stack"] / width
-    return {"c_high": c_high, "c_stack": c_stack, "width": width, "width_m3": width_m3,
-            "c3": K_SHUNT * m * c_stack, "ron": ron, "choke": choke}
+CORE = {"netlist": ROOT / "cells" / "pa_core.spice"}
 
 
-def predicted_dbm(resistance, frequency, stack, l2, values, vdd):
-    q = omega(frequency) * l2 / resistance
-    power, _, _ = sokal(q)
-    current = power * vdd / resistance
-    supply = vdd - current * CHOKE_DC_OHM
-    loss = 1.365 * stack["ron"] / resistance
-    efficiency = network_efficiency(values, l2, frequency, frequency == HIGH)
-    watts = power * supply ** 2 / resistance * (1 - loss) * efficiency
-    return 10 * math.log10(watts / 1e-3), loss, efficiency
+def cells_text(values):
+    """bias_buffer, pa_driver, pa_core, c2_switch and output_network with the candidate's values."""
+    text = ""
+    for cell in ("bias_buffer", "pa_driver", "pa_core", "c2_switch", "output_network"):
+        path = CORE["netlist"] if cell == "pa_core" else ROOT / "cells" / f"{cell}.spice"
+        body = path.read_text()
+        if cell == "output_network":
+            line = (f".param lchoke={values['lchoke']:.4g} lseries={values['l2']:.4g} "
+                    f"c2_side={mim_side(values['c2'], 4):.2f} lmatch={values['ls']:.4g} lport={values['lp']:.4g}")
+            body = re.sub(r"^\.param lchoke=.*$", line, body, flags=re.M)
+        if cell == "c2_switch":
+            side = mim_side(values["csw"], 4)
+            body = re.sub(r"^(xcsw\w+ .*) w=\S+ l=\S+", rf"\1 w={side:.2f} l={side:.2f}", body, flags=re.M)
+        text += body + "\n"
+    return text
 
 
-def choose_resistance(tt, slow):
-    """Largest R whose predicted Pout at ss_hot clears both rows by the margin."""
-    vdd = CORNERS["ss_hot"][2]
-    for resistance in np.arange(24.0, 7.9, -0.5):
-        l2 = Q_LOW * resistance / omega(LOW)
-        stack = stack_size(resistance, tt, slow)
-        values = solve_network(resistance, l2)
-        if all(predicted_dbm(resistance, f, stack, l2, values, vdd)[0] >= TARGET_DBM[f] + MARGIN_DB for f in (LOW, HIGH)):
-            return float(resistance), l2, stack, values
-    raise SystemExit("classe: no R between 24 and 8 ohm meets the Pout rows")
+def network_values():
+    """The network as the cells hold it."""
+    network = (ROOT / "cells" / "output_network.spice").read_text()
+    found = dict(re.findall(r"(\w+)=(\S+)", re.search(r"^\.param lchoke=.*$", network, re.M)[0]))
+    number = {name: float(found[name].replace("n", "e-9")) for name in ("lchoke", "lseries", "lmatch", "lport")}
+    c2_side = float(found["c2_side"])
+    switch = (ROOT / "cells" / "c2_switch.spice").read_text()
+    csw_side = float(re.search(r"^xcsw\w+ .* w=(\S+)", switch, re.M)[1])
+    return {"lchoke": number["lchoke"], "l2": number["lseries"], "c2": 4 * (c2_side + 0.15) ** 2 * MIM_F_PER_UM2,
+            "ls": number["lmatch"], "lp": number["lport"], "csw": 4 * (csw_side + 0.15) ** 2 * MIM_F_PER_UM2}
 
 
-def switch_cell(capacitance, folder):
-    """A copy of c2_switch whose four Csw units add up to the given value."""
-    side = math.sqrt(capacitance / 4 / 2e-15) - 0.15
-    text = re.sub(r"^(xcsw\w+ .*) w=\S+ l=\S+", rf"\1 w={side:.2f} l={side:.2f}",
-                  (ROOT / "cells" / "c2_switch.spice").read_text(), flags=re.M)
-    path = Path(folder) / "c2_switch.spice"
-    path.write_text(text)
-    return path
+# Whole circuit
 
-
-def stage_deck(corner, frequency, band, values, l2, choke, folder, extra=""):
-    """The power stage with an ideal 40 ps gate drive, real pa_core and c2_switch, ideal network."""
-    c2, ls, csw, lp = values
-    period = 1 / frequency
-    return header(corner) + f"""
-.include {ROOT}/cells/pa_core.spice
-.include {switch_cell(csw, folder)}
-.param w={omega(frequency)}
-vvdd vdd 0 {{vdd}}
-vvddpa vddpa 0 {{vdd}}
-vg1 g1 0 pulse(0 {{vdd}} 0 40p 40p {period / 2 - 40e-12} {period})
-vg3 g3 0 {0 if band else '{vdd}'}
-vg4 g4 0 {'{vdd}' if band else 0}
-vb3 vb3 0 {{0.79*vdd}}
-vb4 vb4 0 {{0.79*vdd}}
-xcore drain g1 g3 vb3 vdd 0 pa_core
-vswitch b bswitch 0
-xswitch bswitch g4 vb4 0 c2_switch
-lck vddpa nck {choke}
-rckdc nck drain {CHOKE_DC_OHM}
-rckq vddpa drain {{w*{choke}*{COIL_Q}}}
-l2 drain n2 {l2}
-rl2 n2 a {{w*{l2}/{COIL_Q}}}
-c2 a b {c2}
-ls b ns {ls}
-rls ns rfout {{w*{ls}/{COIL_Q}}}
-lp rfout np {lp}
-rlp np 0 {{w*{lp}/{COIL_Q}}}
-lbw rfout nl {BONDWIRE_L}
-rbw nl load {{w*{BONDWIRE_L}/{BONDWIRE_Q}}}
-rload load 0 {LOAD}
-.option method=gear reltol=1e-3
-.tran {period / 200} {60 * period}
-.control
-set num_threads=1
-run
-let pin = -v(vddpa)*i(vvddpa)
-meas tran p_dc avg pin from={50 * period} to={60 * period}
-meas tran i_dc avg i(vvddpa) from={50 * period} to={60 * period}
-{extra}
-fourier {frequency} v(load)
-.endc
-.end
-"""
-
-
-def simulate(corner, frequency, band, values, l2, choke, extra=""):
+def whole_circuit(corner, frequency, values, extra=""):
+    """Run pa_900 or pa_1800 with the candidate's cells."""
+    deck = (ROOT / "benches" / f"{BENCH[frequency]}.sp").read_text()
+    title, body = deck.split("\n", 1)
+    body = re.sub(r"^\.include (\S+)", lambda match: f".include {ROOT / match[1]}", body, flags=re.M)
     with tempfile.TemporaryDirectory() as folder:
-        log = ngspice(stage_deck(corner, frequency, band, values, l2, choke, folder, extra), folder)
+        body = body.replace(".endc", extra + "\n.endc", 1)
+        Path(folder, "cells.spice").write_text(cells_text(values))
+        log = ngspice(title + "\n" + header(corner) + ".include cells.spice\n" + body, folder)
+        waves = pout.read_waves(str(Path(folder) / "waves.txt"))
+        columns = pout.pick_columns(waves, "waves.txt")
+        columns["time"] = waves["time"]
+        power, supply, front, von = pout.measure(columns, frequency, RECORD_NS, LOAD, 10)
     figure = {name: float(number) for name, number in re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.M)}
-    amplitude = float(re.search(r"^ 1\s+\S+\s+(\S+)", log, re.M)[1])
-    figure["pout_dbm"] = 10 * math.log10(amplitude ** 2 / (2 * LOAD) / 1e-3)
-    figure["drain_eff_pct"] = 100 * amplitude ** 2 / (2 * LOAD) / figure["p_dc"]
+    figure.update(pout_dbm=10 * math.log10(power / 1e-3), drain_eff_pct=100 * power / supply,
+                  pdc_total_mw=(supply + front) * 1e3, von_ratio=von)
     return figure
 
 
-def tune(values, l2, choke):
-    """Coordinate ascent on C2, Ls, Csw and Lp for the smallest margin over the rows at tt and ss_hot."""
-    cases = [(corner, frequency, band) for corner in ("tt", "ss_hot") for frequency, band in ((LOW, 0), (HIGH, 1))]
+SEARCH_CASES = [("tt", LOW), ("tt", HIGH), ("ss_hot", LOW), ("ss_hot", HIGH)]
 
-    def score(candidate):
-        with ThreadPoolExecutor(len(cases)) as pool:
-            figures = list(pool.map(lambda case: simulate(*case, candidate, l2, choke), cases))
-        return min(min(figure["pout_dbm"] - TARGET_DBM[frequency], (figure["drain_eff_pct"] - (30 if band == 0 else 20)) / 5)
-                   for figure, (_, frequency, band) in zip(figures, cases))
 
-    best = score(values)
-    steps = [0.15, 0.25, 0.1, 0.15]
-    for rounds in range(4):
-        for index in range(4):
-            for sign in (-1, 1):
-                candidate = list(values)
-                candidate[index] *= 1 + sign * steps[index]
-                result = score(candidate)
-                if result > best:
-                    best, values = result, candidate
-            print(f"classe: round {rounds} element {index}: margin {best:.2f}", flush=True)
-        steps = [step * 0.6 for step in steps]
+def score(figures):
+    """Switching at tt first, then efficiency at ss_hot, with the rows at ss_hot and tt as constraints."""
+    result = 0.0
+    for (corner, frequency), figure in zip(SEARCH_CASES, figures):
+        if corner == "tt":
+            result -= 100 * max(figure["von_ratio"], 0.12)
+            result -= 2 * max(0.0, figure["pdc_total_mw"] - 0.95 * PDC_MW)
+        else:
+            result += 0.2 * figure["drain_eff_pct"]
+            result -= 100 * max(0.0, TARGET_DBM[frequency] + 0.25 - figure["pout_dbm"])
+            result -= 10 * max(0.0, TARGET_DE[frequency] + 2 - figure["drain_eff_pct"])
+    return result
+
+
+def search(values, steps, workers):
+    """Pattern search on log element values: each round tries every element up and down in parallel."""
+    pool = ThreadPoolExecutor(workers)
+
+    def evaluate(candidates):
+        jobs = [(candidate, case) for candidate in candidates for case in SEARCH_CASES]
+        figures = list(pool.map(lambda job: whole_circuit(job[1][0], job[1][1], job[0]), jobs))
+        return [score(figures[index:index + len(SEARCH_CASES)])
+                for index in range(0, len(figures), len(SEARCH_CASES))]
+
+    best, = evaluate([values])
+    print(f"classe: start, score {best:.2f}", flush=True)
+    step = 0.2
+    for count in range(steps):
+        candidates = [dict(values, **{name: values[name] * math.exp(sign * step)}) for name in NAMES for sign in (-1, 1)]
+        results = evaluate(candidates)
+        index = int(np.argmax(results))
+        if results[index] > best + 0.05:
+            best, values = results[index], candidates[index]
+            print(f"classe: round {count}, {NAMES[index // 2]} moved, score {best:.2f}", flush=True)
+        else:
+            step /= 2
+            print(f"classe: round {count}, no move, step {step:.3f}", flush=True)
+            if step < 0.02:
+                break
     return values
 
 
+# Report
+
+def drain_impedance(values, corner="tt", harmonics=(1, 2, 3)):
+    """AC impedance at the drain of output_network and c2_switch with the bondwire and 50 ohm."""
+    result = {}
+    for band in (LOW, HIGH):
+        lines = [header(corner), ".include cells.spice", f".param fband={band}",
+                 "vvddpa vddpa 0 {vdd}", f"vg4 g4 0 {'{vdd}' if band == HIGH else 0}",
+                 f"vvb4 vb4 0 {{{BIAS_SHARE:.4f}*vdd}}", "xswitch b g4 vb4 0 c2_switch",
+                 "xnetwork vddpa drain b rfout 0 output_network", f"lbond rfout nbond {BONDWIRE_L}",
+                 f"rbond nbond load {{6.2832*fband*{BONDWIRE_L}/{BONDWIRE_Q}}}", f"rload load 0 {LOAD}",
+                 "iprobe 0 drain dc 0 ac 1", ".control"]
+        for harmonic in harmonics:
+            lines += [f"ac lin 1 {harmonic * band} {harmonic * band}",
+                      f"print real(v(drain)) imag(v(drain))"]
+        lines += [".endc", ".end"]
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "cells.spice").write_text(cells_text(values))
+            log = ngspice("* drain impedance\n" + "\n".join(lines) + "\n", folder)
+        real = [float(value) for value in re.findall(r"real\(v\(drain\)\)\s*=\s*(\S+)", log)]
+        imaginary = [float(value) for value in re.findall(r"imag\(v\(drain\)\)\s*=\s*(\S+)", log)]
+        result[band] = [complex(a, b) for a, b in zip(real, imaginary)]
+    return result
+
+
+def sizing(tt, slow):
+    """The stack, C3 and the lossless starting point."""
+    print(f"  Ron x W stack {tt['ron_stack']:.0f} (tt) {slow['ron_stack']:.0f} (ss_hot) ohm um")
+    swing = CLASS_E_PEAK * CORNERS["tt"][2]
+    stack = per_um(tt, "stack", swing)
+    hv = per_um(tt, "hv", (1 - BIAS_SHARE / CLASS_E_PEAK) * swing)
+    print(f"  stack charge {stack * 1e15:.3f} fF/um, off g5v0d10v5 drain {hv * 1e15:.3f} fF/um over the swing")
+    core = (ROOT / "cells" / "pa_core.spice").read_text()
+    width = sum(float(w) for w in re.findall(r"^xm2\w+ .* w=(\S+)", core, re.M))
+    width_m3 = sum(float(w) for w in re.findall(r"^xm3\w+ .* w=(\S+)", core, re.M))
+    c3 = sum(float(w) * float(l) for w, l in re.findall(r"^xc3\w+ .* w=(\S+) l=(\S+)", core, re.M)) * MIM_F_PER_UM2
+    c_high = stack * width + 1 / (1 / (hv * width_m3) + 1 / c3)
+    c_low = stack * width + c3
+    print(f"  W1 = W2 = {width:.0f} um, W3 = {width_m3:.0f} um, C3 about {c3 * 1e12:.2f} pF")
+    print(f"  shunt capacitance from the charge: {c_low * 1e12:.2f} pF (M3 on), {c_high * 1e12:.2f} pF (M3 off), "
+          f"ratio {c_low / c_high:.2f}")
+    loss = SWITCH_LOSS * tt["ron_stack"] / width
+    print(f"  Ron stack {tt['ron_stack'] / width:.2f} ohm (tt), {slow['ron_stack'] / width:.2f} ohm (ss_hot)")
+    choke = CHOKE_TIMES * optimum_resistance(c_low, LOW, Q_LOW, 1.0) / omega(LOW)
+    for frequency, q, c_shunt in ((LOW, Q_LOW, c_low), (HIGH, 2 * Q_LOW, c_high)):
+        resistance = optimum_resistance(c_shunt, frequency, q, choke)
+        print(f"  Sokal at {frequency / 1e9:.1f} GHz, Q_out {q:.0f}: R = {resistance:.1f} ohm for "
+              f"{c_shunt * 1e12:.2f} pF, switch loss {100 * loss / resistance:.0f}% at tt")
+    gate = float(np.interp(CORNERS["tt"][2], tt["gate_volts"], tt["gate"])) / CORNERS["tt"][2]
+    print(f"  M1 gate {gate * 1e15:.2f} fF/um, {gate * width * 1e12:.2f} pF for the driver")
+    return c_low, c_high
+
+
+def report(values):
+    """The network's impedances and the whole circuit at tt and ff_cold."""
+    print("classe: network: " + ", ".join(
+        f"{name} {values[name] * SCALES[name][0]:.2f} {SCALES[name][1]}" for name in NAMES))
+    impedance = drain_impedance(values)
+    for band, label in ((LOW, "0.9 GHz, M4 off"), (HIGH, "1.8 GHz, M4 on")):
+        fundamental = impedance[band][0]
+        q_out = omega(band) * values["l2"] / fundamental.real
+        harmonics = ", ".join(f"{z.real:.1f}{z.imag:+.1f}j" for z in impedance[band][1:])
+        print(f"  drain impedance at {label}: {fundamental.real:.1f}{fundamental.imag:+.1f}j ohm, "
+              f"Q_out {q_out:.1f} (omega L2 / R), harmonics 2 and 3: {harmonics} ohm")
+    probes = ("meas tran n3_peak max v(xdut.xcore.n3) from={t}\nmeas tran n3_trough min v(xdut.xcore.n3) from={t}\n"
+              "meas tran n4_peak max v(xdut.xswitch.n4) from={t}\nmeas tran n4_trough min v(xdut.xswitch.n4) from={t}\n"
+              "meas tran drain_peak max v(xdut.drain) from={t}\nmeas tran drain_trough min v(xdut.drain) from={t}\n")
+    for corner in ("tt", "ff_cold"):
+        for frequency in (LOW, HIGH):
+            start = RECORD_NS - 10 / frequency
+            figure = whole_circuit(corner, frequency, values, extra=probes.format(t=start))
+            print(f"  {corner} {frequency / 1e9:.1f} GHz: Pout {figure['pout_dbm']:.2f} dBm, drain efficiency "
+                  f"{figure['drain_eff_pct']:.1f}%, von_ratio {figure['von_ratio']:.2f}, drain "
+                  f"{figure['drain_trough']:.2f} to {figure['drain_peak']:.2f} V, C3-M3 node {figure['n3_trough']:.2f} "
+                  f"to {figure['n3_peak']:.2f} V, M4 node {figure['n4_trough']:.2f} to {figure['n4_peak']:.2f} V")
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Class-E sizing")
-    parser.add_argument("--tune", action="store_true", help="retune the network by simulation and rewrite the record")
+    parser = argparse.ArgumentParser(description="Class-E sizing and network search")
+    parser.add_argument("--tune", action="store_true", help="search the network by simulation and rewrite the record")
+    parser.add_argument("--rounds", type=int, default=30, help="rounds of the search")
+    parser.add_argument("--workers", type=int, default=4, help="simulations at once")
+    parser.add_argument("--core", help="pa_core netlist for the whole-circuit runs, such as the extraction "
+                                       "that `signoff extract signoff/pa_core.toml pa_core` writes")
     arguments = parser.parse_args()
+    if arguments.core:
+        CORE["netlist"] = Path(arguments.core).resolve()
+        print(f"classe: whole-circuit runs use {CORE['netlist']}")
 
     print("classe: characterising the stack at tt and ss_hot", flush=True)
     tt, slow = characterise("tt"), characterise("ss_hot")
-    swing = 3.56 * CORNERS["tt"][2]
-    print(f"  Ron x W stack {tt['ron_stack']:.0f} (tt) {slow['ron_stack']:.0f} (ss_hot) ohm um")
-    print(f"  stack charge {per_um(tt, 'stack', swing) * 1e15:.3f} fF/um, off g5v0d10v5 drain "
-          f"{per_um(tt, 'hv', 0.78 * swing) * 1e15:.3f} fF/um over the swing")
+    sizing(tt, slow)
 
-    resistance, l2, stack, start = choose_resistance(tt, slow)
-    print(f"classe: R = {resistance:.1f} ohm, the largest whose predicted Pout at ss_hot meets both rows")
-    for frequency in (LOW, HIGH):
-        _, shunt, _ = sokal(omega(frequency) * l2 / resistance)
-        needed = shunt / (frequency * resistance) + 0.6 / (omega(frequency) ** 2 * stack["choke"])
-        print(f"  C_sh at {frequency / 1e9:.1f} GHz {needed * 1e12:.2f} pF with the least choke, Q_out {omega(frequency) * l2 / resistance:.1f}")
-    _, shunt_low, _ = sokal(Q_LOW)
-    _, shunt_high, _ = sokal(2 * Q_LOW)
-    for choke in (stack["choke"], CHOKE_HENRY):
-        needed_low = shunt_low / (LOW * resistance) + 0.6 / (omega(LOW) ** 2 * choke)
-        needed_high = shunt_high / (HIGH * resistance) + 0.6 / (omega(HIGH) ** 2 * choke)
-        print(f"  needed shunt ratio {needed_low / needed_high:.2f} with a {choke * 1e9:.0f} nH choke")
-    units = math.ceil(stack["width"] / UNIT_UM)
-    print(f"  W1 = W2 = {stack['width']:.0f} um, so {units} units of {UNIT_UM:.0f} um ({units * UNIT_UM:.0f} um)")
-    print(f"  W3 = {stack['width_m3']:.0f} um and C3 = {stack['c3'] * 1e12:.2f} pF at that width, "
-          f"{stack['width_m3'] * units * UNIT_UM / stack['width']:.0f} um and "
-          f"{stack['c3'] * units * UNIT_UM / stack['width'] * 1e12:.2f} pF at {units * UNIT_UM:.0f} um")
-    print(f"  Ron stack at ss_hot {stack['ron']:.2f} ohm, switch loss {136.5 * stack['ron'] / resistance:.0f}%")
-    gate = float(np.interp(CORNERS["tt"][2], tt["gate_volts"], tt["gate"])) / CORNERS["tt"][2]
-    print(f"  M1 gate {gate * 1e15:.2f} fF/um, {gate * units * UNIT_UM * 1e12:.2f} pF for the driver")
-    least = CHOKE_TIMES * resistance / omega(LOW)
-    print(f"  L2 = {l2 * 1e9:.2f} nH, choke {CHOKE_HENRY * 1e9:.0f} nH against the least, 20 R / omega = {least * 1e9:.0f} nH")
-    if CHOKE_HENRY < least:
-        raise SystemExit("classe: the choke is under 20 R / omega")
-    for frequency in (LOW, HIGH):
-        dbm, _, efficiency = predicted_dbm(resistance, frequency, stack, l2, start, CORNERS["ss_hot"][2])
-        print(f"  predicted at {frequency / 1e9:.1f} GHz, ss_hot: {dbm:.1f} dBm, network efficiency {efficiency:.2f}")
-    names = ("C2", "Ls", "Csw", "Lp")
-    scales = (1e12, 1e9, 1e12, 1e9)
-    print("classe: network for Sokal's load: " + ", ".join(f"{n} {v * u:.2f}" for n, v, u in zip(names, start, scales)))
-
-    choke = CHOKE_HENRY
+    values = network_values()
     if arguments.tune:
-        # Start from the recorded network where there is one, because the search finds a local optimum.
-        first = [json.loads(TUNED.read_text())[name] for name in names] if TUNED.exists() else list(start)
-        final = tune(first, l2, choke)
-        TUNED.write_text(json.dumps({"note": "written by scripts/classe.py --tune", "R": resistance,
-                                     "L2": l2, "choke": choke, "C2": final[0], "Ls": final[1],
-                                     "Csw": final[2], "Lp": final[3]}, indent=1) + "\n")
-    record = json.loads(TUNED.read_text())
-    final = [record[name] for name in names]
-    print("classe: tuned network (netlists): " + ", ".join(f"{n} {v * u:.2f}" for n, v, u in zip(names, final, scales))
-          + f", L2 {record['L2'] * 1e9:.2f} nH, choke {record['choke'] * 1e9:.0f} nH")
-
-    # report currents and switched-node swings
-    probes = ("meas tran n3_peak max v(xcore.n3) from={t}\nmeas tran n3_trough min v(xcore.n3) from={t}\n"
-              "meas tran n4_peak max v(xswitch.n4) from={t}\nmeas tran n4_trough min v(xswitch.n4) from={t}\n"
-              "meas tran i_m4_rms rms i(vswitch) from={t}\n")
-    for corner in ("tt", "ff_cold"):
-        for frequency, band in ((LOW, 0), (HIGH, 1)):
-            extra = probes.format(t=50 / frequency)
-            figure = simulate(corner, frequency, band, final, record["L2"], record["choke"], extra)
-            print(f"  {corner} {frequency / 1e9:.1f} GHz: Pout {figure['pout_dbm']:.2f} dBm, "
-                  f"drain efficiency {figure['drain_eff_pct']:.1f}%, choke DC drop {-figure['i_dc'] * CHOKE_DC_OHM * 1e3:.0f} mV, "
-                  f"C3-M3 node {figure['n3_trough']:.2f} to {figure['n3_peak']:.2f} V, "
-                  f"M4 node {figure['n4_trough']:.2f} to {figure['n4_peak']:.2f} V, M4 current {figure['i_m4_rms'] * 1e3:.0f} mA rms")
+        print("classe: searching the network on the whole circuit at tt and ss_hot", flush=True)
+        values = search(values, arguments.rounds, arguments.workers)
+        TUNED.write_text(json.dumps({"note": "written by scripts/classe.py --tune; copy into the cells", **values},
+                                    indent=1) + "\n")
+        print(f"classe: wrote {TUNED.relative_to(ROOT)}")
+    report(values)
 
 
 if __name__ == "__main__":

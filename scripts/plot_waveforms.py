@@ -12,13 +12,15 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = {"pa_900": 0.9e9, "pa_1800": 1.8e9}
+SOURCE = "extracted pa_core"
 
 
 def run(bench):
     """Run the bench at tt and return its waves as {column: array}."""
-    subprocess.run(["signoff", "sim", "signoff/eskdualbandpa.toml", bench, "--corner", "tt", "--samples", "0"],
-                   cwd=ROOT, check=True)
-    path = ROOT / f"build/signoff/eskdualbandpa.sim.{bench}/spec/{bench}/tt/waves.txt"
+    folder = f"build/plots/{bench}"
+    subprocess.run(["signoff", "sim", "signoff/eskdualbandpa.toml", bench, "--corner", "tt", "--samples", "0",
+                    "--out", folder], cwd=ROOT, check=True)
+    path = ROOT / folder / f"spec/{bench}/tt/waves.txt"
     with open(path) as handle:
         names = handle.readline().split()
     table = np.loadtxt(path, skiprows=1)
@@ -32,14 +34,18 @@ def main():
         time = waves["time"]
         window = time >= time[-1] - 3 / frequency
         shown = (time[window] - time[window][0]) * 1e9
-        figure, axis = plt.subplots(figsize=(6, 3.2))
-        axis.plot(shown, waves["v(xdut.drain)"][window], label="drain")
-        axis.plot(shown, waves["v(rfout)"][window], label="rfout (50 ohm)")
-        axis.set_xlabel("time (ns)")
-        axis.set_ylabel("voltage (V)")
-        axis.set_title(f"{bench}, tt, schematic, last three cycles")
-        axis.grid(alpha=0.3)
-        axis.legend(loc="upper right")
+        figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True,
+                                             gridspec_kw={"height_ratios": [2, 1]})
+        top.plot(shown, waves["v(xdut.drain)"][window], label="drain")
+        top.plot(shown, waves["v(rfout)"][window], label="rfout (50 ohm)")
+        top.set_ylabel("voltage (V)")
+        top.set_title(f"{bench}, tt, {SOURCE}, last three cycles")
+        top.grid(alpha=0.3)
+        top.legend(loc="upper right")
+        bottom.plot(shown, waves["v(xdut.g1)"][window], color="tab:green", label="g1")
+        bottom.set_xlabel("time (ns)")
+        bottom.set_ylabel("g1 (V)")
+        bottom.grid(alpha=0.3)
         figure.tight_layout()
         output = ROOT / "doc" / f"{bench}_waveforms.png"
         figure.savefig(output, dpi=80)

@@ -21,6 +21,8 @@ COLUMNS = {
     "ivddpa": ("i(vvddpa)", "vvddpa#branch"),
     "vdd": ("v(vdd)",),
     "ivdd": ("i(vvdd)", "vvdd#branch"),
+    "g1": ("v(xdut.g1)",),
+    "drain": ("v(xdut.drain)",),
 }
 
 
@@ -93,8 +95,33 @@ def dc_power(time, voltage, current, start, period, cycles):
     return -float(np.mean(product))
 
 
+def switch_on_ratio(time, g1, drain, vdd, start, period, cycles):
+    """Drain voltage at each rising mid-supply crossing of g1 over that cycle's drain peak, averaged."""
+    grid = start + np.arange(cycles * POINTS_PER_CYCLE + 1) * (period / POINTS_PER_CYCLE)
+    gate = np.interp(grid, time, g1)
+    drain = np.interp(grid, time, drain)
+    middle = 0.5 * float(np.mean(np.interp(grid, time, vdd)))
+    ratios = []
+    for cycle in range(cycles):
+        first, last = cycle * POINTS_PER_CYCLE, (cycle + 1) * POINTS_PER_CYCLE
+        below = gate[first:last] < middle
+        rising = np.nonzero(below & (gate[first + 1:last + 1] >= middle))[0]
+        if len(rising) != 1:
+            raise RecordError(
+                f"g1 crosses {middle:.3f} V upward {len(rising)} times in cycle {cycle + 1} "
+                f"of the last {cycles}, not once")
+        index = first + rising[0]
+        share = (middle - gate[index]) / (gate[index + 1] - gate[index])
+        at_turn_on = drain[index] + share * (drain[index + 1] - drain[index])
+        peak = float(np.max(drain[first:last + 1]))
+        if peak <= 0:
+            raise RecordError(f"drain peak is {peak:.3g} V in cycle {cycle + 1}, not positive")
+        ratios.append(at_turn_on / peak)
+    return float(np.mean(ratios))
+
+
 def measure(columns, freq, tstop, load, cycles):
-    """Return (pout_w, pdc_pa_w, pdc_vdd_w) over the last whole cycles of the record."""
+    """Return (pout_w, pdc_pa_w, pdc_vdd_w, von_ratio) over the last whole cycles of the record."""
     time = columns["time"]
     if np.any(np.diff(time) < 0):
         raise RecordError("time goes backwards in the record")
@@ -126,7 +153,9 @@ def measure(columns, freq, tstop, load, cycles):
             f"DC power of vddpa is {pdc_pa * 1e3:.6g} mW, not positive "
             "(a swapped current sign or a dead power stage)")
     pdc_vdd = dc_power(time, columns["vdd"], columns["ivdd"], start, period, cycles)
-    return pout, pdc_pa, pdc_vdd
+    von_ratio = switch_on_ratio(time, columns["g1"], columns["drain"], columns["vdd"],
+                                start, period, cycles)
+    return pout, pdc_pa, pdc_vdd, von_ratio
 
 
 def waves_path(given):
@@ -156,7 +185,7 @@ def main():
         columns = pick_columns(waves, path)
         columns["time"] = waves["time"]
         print(f"pout: read {len(columns['time'])} points from {path}")
-        pout, pdc_pa, pdc_vdd = measure(columns, arguments.freq, arguments.tstop,
+        pout, pdc_pa, pdc_vdd, von_ratio = measure(columns, arguments.freq, arguments.tstop,
                                         arguments.load, arguments.cycles)
     except RecordError as error:
         print(f"pout: error: {error}", file=sys.stderr)
@@ -167,6 +196,7 @@ def main():
     print(f"pout_dbm = {10 * math.log10(pout / 1e-3):.4f}")
     print(f"drain_eff_pct = {100 * pout / pdc_pa:.4f}")
     print(f"pdc_total_mw = {(pdc_pa + pdc_vdd) * 1e3:.4f}")
+    print(f"von_ratio = {von_ratio:.4f}")
     return 0
 
 

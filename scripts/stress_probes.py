@@ -67,11 +67,11 @@ def probes(subcircuits):
 
 
 def voltage(node):
-    return "0" if node == "0" else f"v({node})"
+    return "0" if node == "0" else f"{{$run}}.v({node})"
 
 
 def control(pairs, figure):
-    lines = [f"let {figure} = 0"]
+    lines = []
     for first, second in pairs:
         lines += [f"let probe = vecmax(abs({voltage(first)}-{voltage(second)}))",
                   f"if probe > {figure}", f"let {figure} = probe", "end"]
@@ -80,16 +80,20 @@ def control(pairs, figure):
 
 def main():
     parser = argparse.ArgumentParser(description="Terminal-voltage probes")
+    parser.add_argument("--cells", default=str(ROOT / "cells"))
     parser.add_argument("--output", default=str(ROOT / "benches" / "stress_probes.inc"))
     arguments = parser.parse_args()
 
-    high, low = probes(read_subcircuits(ROOT / "cells"))
+    high, low = probes(read_subcircuits(arguments.cells))
     nodes = sorted({node for pair in high + low for node in pair if node != "0"})
     print(f"stress_probes: {len(high)} drain-gate pairs, {len(low)} low-voltage pairs, {len(nodes)} nodes")
     lines = ["* Terminal-voltage probes, written by scripts/stress_probes.py from cells/*.spice", ""]
-    lines += [f".save {voltage(node)}" for node in nodes]
-    lines += ["", ".control"] + control(high, "vdg_hv_max_v") + control(low, "vpair_lv_max_v")
-    lines += ["print vdg_hv_max_v vpair_lv_max_v", ".endc", ""]
+    lines += [f".save v({node})" for node in nodes]
+    # Bound every record that a deck lists in stress_runs, or else the last one
+    lines += ["", ".control", "if $?stress_runs = 0", "set stress_runs = ( $curplot )", "end",
+              "let vdg_hv_max_v = 0", "let vpair_lv_max_v = 0", "foreach run $stress_runs"]
+    lines += control(high, "vdg_hv_max_v") + control(low, "vpair_lv_max_v")
+    lines += ["end", "print vdg_hv_max_v vpair_lv_max_v", ".endc", ""]
     Path(arguments.output).write_text("\n".join(lines))
     return 0
 

@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "pout.py"
 CASES = Path(__file__).resolve().parent / "cases"
-NAMES = ["time", "v(rfout)", "v(vddpa)", "i(vvddpa)", "v(vdd)", "i(vvdd)"]
+NAMES = ["time", "v(rfout)", "v(vddpa)", "i(vvddpa)", "v(vdd)", "i(vvdd)", "v(xdut.g1)", "v(xdut.drain)"]
 
 
 def steps(freq, cycles, seed=1):
@@ -34,13 +34,22 @@ def write_waves(path, columns, names=NAMES):
     return path
 
 
-def record(path, freq, cycles=30, amplitude=2.0, ipa=-0.05, idd=-0.01, names=NAMES):
+def switching(phase, sign=1.0):
+    """g1 rising at -30 degrees and falling at 150 (sign -1 swaps the edges), and a drain of
+    2 + 2 sin, which is 1 V at -30 degrees and 3 V at 150 degrees against its 4 V peak."""
+    gate = 0.9 + sign * 0.9 * np.tanh(20 * np.sin(phase + np.pi / 6))
+    drain = 2 + 2 * np.sin(phase)
+    return gate, drain
+
+
+def record(path, freq, cycles=30, amplitude=2.0, ipa=-0.05, idd=-0.01, names=NAMES, edge=1.0):
     """A settled record: sine with a harmonic and a DC offset, constant supplies."""
     time = steps(freq, cycles)
     phase = 2 * np.pi * freq * time
     rfout = 0.3 + amplitude * np.sin(phase + 0.4) + 0.5 * np.sin(2 * phase)
     supply = np.full_like(time, 1.8)
-    columns = [time, rfout, supply, np.full_like(time, ipa), supply, np.full_like(time, idd)]
+    gate, drain = switching(phase, edge)
+    columns = [time, rfout, supply, np.full_like(time, ipa), supply, np.full_like(time, idd), gate, drain]
     return write_waves(path, columns, names)
 
 
@@ -82,9 +91,9 @@ def test_steps_are_not_uniform():
     assert sizes.max() > 2 * sizes.min()
 
 
-def test_prints_exactly_three_figures(tmp_path):
+def test_prints_exactly_four_figures(tmp_path):
     found = measured(record(tmp_path / "waves.txt", 9e8), 9e8, 30 / 9e8)
-    assert sorted(found) == ["drain_eff_pct", "pdc_total_mw", "pout_dbm"]
+    assert sorted(found) == ["drain_eff_pct", "pdc_total_mw", "pout_dbm", "von_ratio"]
 
 
 def test_pout_of_2v_sine_at_900mhz_is_16_02_dbm(tmp_path):
@@ -119,7 +128,7 @@ def test_vdd_power_is_added_to_total(tmp_path):
 
 
 def test_swapped_supply_columns_change_efficiency(tmp_path):
-    swapped = ["time", "v(rfout)", "v(vdd)", "i(vvdd)", "v(vddpa)", "i(vvddpa)"]
+    swapped = ["time", "v(rfout)", "v(vdd)", "i(vvdd)", "v(vddpa)", "i(vvddpa)", "v(xdut.g1)", "v(xdut.drain)"]
     right = measured(record(tmp_path / "a.txt", 9e8), 9e8, 30 / 9e8)
     wrong = measured(record(tmp_path / "b.txt", 9e8, names=swapped), 9e8, 30 / 9e8)
     assert right["drain_eff_pct"] == pytest.approx(100 * 40 / 90, rel=2e-3)
@@ -136,13 +145,13 @@ def test_dc_power_is_time_weighted_on_nonuniform_steps(tmp_path):
     phase = 2 * np.pi * freq * time
     current = -0.05 * (1 + np.sin(phase))
     supply = np.full_like(time, 1.8)
-    columns = [time, 2 * np.sin(phase), supply, current, supply, np.zeros_like(time)]
+    columns = [time, 2 * np.sin(phase), supply, current, supply, np.zeros_like(time), *switching(phase)]
     found = measured(write_waves(tmp_path / "waves.txt", columns), freq, cycles * period)
     assert found["pdc_total_mw"] == pytest.approx(90, rel=1e-3)
 
 
 def test_branch_name_form_of_current_columns(tmp_path):
-    names = ["time", "v(rfout)", "v(vddpa)", "vvddpa#branch", "v(vdd)", "vvdd#branch"]
+    names = ["time", "v(rfout)", "v(vddpa)", "vvddpa#branch", "v(vdd)", "vvdd#branch", "v(xdut.g1)", "v(xdut.drain)"]
     found = measured(record(tmp_path / "waves.txt", 9e8, names=names), 9e8, 30 / 9e8)
     assert found["pdc_total_mw"] == pytest.approx(108, rel=1e-6)
 
@@ -174,7 +183,7 @@ def test_empty_file_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     time = steps(9e8, 30)
-    path = write_waves(tmp_path / "waves.txt", [time] * 5, NAMES[:4] + ["i(vvdd)"])
+    path = write_waves(tmp_path / "waves.txt", [time] * 7, NAMES[:4] + NAMES[5:])
     assert_fails(run(path, 9e8, 30 / 9e8), "no column v(vdd)")
 
 
@@ -185,7 +194,7 @@ def test_garbled_line_fails():
 def test_short_line_fails(tmp_path):
     path = record(tmp_path / "waves.txt", 9e8)
     path.write_text(path.read_text() + " 1.0e-7  2.0e+00\n")
-    assert_fails(run(path, 9e8, 30 / 9e8), "2 fields where the header has 6")
+    assert_fails(run(path, 9e8, 30 / 9e8), "2 fields where the header has 8")
 
 
 def test_non_finite_value_fails(tmp_path):
@@ -212,6 +221,33 @@ def test_unsettled_record_fails(tmp_path):
     rising = 1 + 0.5 * time * freq / cycles
     supply = np.full_like(time, 1.8)
     columns = [time, rising * np.sin(2 * np.pi * freq * time), supply,
-               np.full_like(time, -0.05), supply, np.full_like(time, -0.01)]
+               np.full_like(time, -0.05), supply, np.full_like(time, -0.01),
+               *switching(2 * np.pi * freq * time)]
     path = write_waves(tmp_path / "waves.txt", columns)
     assert_fails(run(path, freq, cycles / freq), "not settled")
+
+
+def test_von_ratio_of_known_waveform_is_a_quarter(tmp_path):
+    found = measured(record(tmp_path / "waves.txt", 9e8), 9e8, 30 / 9e8)
+    assert found["von_ratio"] == pytest.approx(0.25, abs=0.005)
+
+
+def test_von_ratio_follows_the_rising_edge(tmp_path):
+    found = measured(record(tmp_path / "waves.txt", 1.8e9, edge=-1.0), 1.8e9, 30 / 1.8e9)
+    assert found["von_ratio"] == pytest.approx(0.75, abs=0.005)
+
+
+def test_missing_gate_column_fails(tmp_path):
+    names = NAMES[:6] + ["v(xdut.g3)", "v(xdut.drain)"]
+    path = record(tmp_path / "waves.txt", 9e8, names=names)
+    assert_fails(run(path, 9e8, 30 / 9e8), "no column v(xdut.g1)")
+
+
+def test_gate_that_never_crosses_fails(tmp_path):
+    time = steps(9e8, 30)
+    phase = 2 * np.pi * 9e8 * time
+    supply = np.full_like(time, 1.8)
+    columns = [time, 2 * np.sin(phase), supply, np.full_like(time, -0.05), supply,
+               np.full_like(time, -0.01), np.full_like(time, 0.3), 2 + 2 * np.sin(phase)]
+    path = write_waves(tmp_path / "waves.txt", columns)
+    assert_fails(run(path, 9e8, 30 / 9e8), "crosses 0.900 V upward 0 times")

@@ -1,0 +1,21 @@
+eskdualbandpa at 900 MHz with band high, 0 dBm in
+
+.param fband=900e6
+.param band_level={vdd}
+.param drive_stop=1 en_fall=1
+.include cells/eskdualbandpa.spice
+.include benches/pa_common.inc
+
+.tran {per/200} 80n
+
+.control
+set num_threads=1
+echo "band_high_900: running the transient"
+run
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(rfout) v(vddpa) i(vvddpa) v(vdd) i(vvdd) v(xdut.drain) v(xdut.g1)
+.endc
+
+.include benches/stress_probes.inc
+.end

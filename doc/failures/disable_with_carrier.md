@@ -1,0 +1,10 @@
+# Disabled with the carrier on
+
+## Symptom
+With en low and the 0 dBm carrier still present, the input node sat at 2.47 V to vss at ff_cold. At en's falling edge the stack node of the NAND in pa_driver floated 0.2 V below vss, 2.12 V across the device that x drives.
+
+## Cause
+The park device held x at vdd while disabled, and the feedback resistor then lifted the input node to vdd, where the carrier rode on top of it. In the NAND, the device gated by en_drv opened while x kept toggling, so nothing held the node between the two series devices and x's edges pumped it below vss. The first hold devices (w = 1 on the stack, w = 2 on n1) were too weak, and x's edges still kicked both nodes above vdd.
+
+## Fix
+The input inverter stays biased while disabled (its foot is always on and the park device is gone), and the enable gates the driver only. That costs disabled supply current: 338 uA at tt against 59 uA before. In pa_driver, a pfet of w = 4 holds the stack node at vdd while disabled, and the pull-up of n1 is widened from 2 to 16. pa_sequence holds en low under the carrier and raises it again, and pa_stop drops en at eight phases of a cycle.
