@@ -48,8 +48,11 @@ xen1_pc en_b supply_ok vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 a
 xen1_na en_b en_filt en_stack1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xen1_nb en_stack1 supply_raw en_stack2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xen1_nc en_stack2 supply_ok vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xen2_p en_drv en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives about 50 fF of gates
-xen2_n en_drv en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Keep en_drv's edges near 1 ns
+* A fast en_drv edge lets x rise while the NAND's hold pfet has let go and its stack node still sits at
+* vdd, which kicks n1 in pa_driver about 0.08 V above vdd. Over a slower edge the stack node drains first.
+xen2_p en_drv en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 120 fF of gates
+xen2_n en_drv en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Filter and buffer the band select
 xband_r band band_filt vss sky130_fd_pr__res_high_po w=0.35 l=48 ; about 50 kohm

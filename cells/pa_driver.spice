@@ -6,7 +6,7 @@
 * sits above the rest level of x. With no input, and with the bleed in bias_buffer, the chain then
 * settles with g1 low and the switch off.
 xp1a n1 x vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=30 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74 ; strong pull-up lifts the trip point
-xp1b n1 en_drv vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; holds n1 high while disabled, wide so that x's edges kick it no more than 0.06 V above vdd
+xp1b n1 en_drv vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; holds n1 while disabled, x's edges kick it under 0.03 V above vdd
 xn1a n1 x stack vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half the input inverter's nfet, light load on x
 xn1b stack en_drv vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; same 1:3 stack as the input inverter's foot
 

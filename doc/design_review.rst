@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before the first circuit, and a second reading of the plan added the case on ending a transmission. Each row below gives the failing case as it was found, its severity, the fix, the bench or script that covers it, and its state in the present schematic. Figures named "signoff run" come from ``signoff run signoff/eskdualbandpa.toml`` on the schematic at the four corners. Figures named "classe.py" come from ``make sizing``, whose stage harness drives g1 from an ideal 40 ps pulse.
+Rows 1 to 11 are the faults found in the plan before the first circuit, and B1 the case on ending a transmission from a second reading of the plan. Rows 12 to 20 come from the review of the first cut. Each row gives the failing case as it was found, its severity, the fix, the bench or script that covers it, and its state now. The state of rows 1 to 11 and B1 was written for the first cut and keeps its figures. Figures named "signoff run" in rows 12 to 20 come from ``signoff run signoff/eskdualbandpa.toml`` with pa_core from its extraction at the four corners, and figures named "classe.py" from ``make sizing``.
 
 .. list-table::
    :header-rows: 1
@@ -79,9 +79,63 @@ The plan was reviewed against the specification before the first circuit, and a 
      - Four mismatch samples a band, the start-up bench on the front end only, and whole-circuit records of 80 ns.
      - CI time in the README
      - Fixed. A whole-circuit run takes about 10 s, and the whole signoff run about 1 minute on 8 cores.
-   * - 12
+   * - B1
      - Ending a transmission at 1.8 GHz and 1.89 V leaves the choke's current ringing into the drain, about 6 V above vddpa, and no bench looks at that moment.
      - blocks vdg_hv rows at every burst end
      - The project's own row vdg_hv_drive_stop bounds the peak drain-gate voltage through a burst, its drive stop and en falling (bench pa_stop). The choke was cut from 100 nH to 47 nH, which lowers the ringing as the square root of L.
      - pa_stop at every corner
      - Fixed. The case held with the 100 nH choke (7.69 V at ff_cold). With 47 nH the peak is 4.86 V at ff_cold and 4.80 V at tt (signoff run).
+   * - 12
+     - Neither band runs in Class-E. The switch turns on with the drain at 0.85 (900 MHz) and 0.93 (1.8 GHz) of its peak, and the network was searched for the Pout margin alone.
+     - design goal missed
+     - The network search on the whole circuit takes the switching point (von_ratio) as its goal, with Pout and efficiency at ss_hot as constraints. L2 fell to 2.46 nH and the choke to 21.1 nH.
+     - von_ratio of pa_900 and pa_1800 at every corner; rows zvs_900 and zvs_1800 at tt
+     - Open. von_ratio is ZVS_STATE. Every network that brought it under 0.25 lost a Pout row at ss_hot (three attempts in the failure note on near-zero-voltage switching), and both rows stand in signoff/pending with their best figure.
+   * - 13
+     - The switched shunt capacitor does no work in the low band. With M3 held off at 900 MHz, drain efficiency rose from 49.8% to 52.6%.
+     - the technique unshown
+     - Follows from 12: the 900 MHz band now runs close to Class-E, where the added C3 is needed.
+     - bench technique; rows technique_900 and technique_1800 at tt
+     - Fixed. TECH_STATE
+   * - 14
+     - The docs said R = 12 ohm, but the network presented 31.4 + j14.7 ohm (900 MHz) and 33.4 + j7.4 ohm (1.8 GHz).
+     - misleading record
+     - classe.py reports the impedance at the drain in each band, with Q_out and the second and third harmonics, from an AC run of output_network and c2_switch.
+     - classe.py; README
+     - Fixed. 16.4 + j18.2 ohm, Q_out 0.8 at 900 MHz and 43.9 + j17.8 ohm, Q_out 0.6 at 1.8 GHz (classe.py), quoted in the README.
+   * - 15
+     - A 100 ns ramp of vdd with vddpa present and no input drives g1 high near vdd = 1.3 V at ff_cold, and M2's drain-gate reaches 7.91 V when M1 opens.
+     - breaks vdg_hv at power-up
+     - A supply detector in bias_buffer holds en_drv low until vdd is 0.12 to 0.3 V above the level where the driver rests low, with about 100 ns of delay on its rising edge and none on its falling edge.
+     - bench pa_sequence (100 ns and 10 us ramps, then a ramp under the carrier); rows vdg_hv_sequence and vpair_lv_sequence at every corner
+     - Fixed. SEQ_STATE
+   * - 16
+     - With en low and the carrier on, the input node sits at 2.47 V to vss at ff_cold.
+     - breaks vpair_lv while disabled
+     - The input inverter stays biased while disabled, and en gates the driver only.
+     - pa_sequence, en low under the carrier
+     - Fixed, in the same rows as 15.
+   * - 17
+     - At en's falling edge the NAND's stack node floats 0.2 V below vss, 2.12 V across the device that x drives.
+     - breaks vpair_lv at every disable
+     - A pfet holds the stack node at vdd while disabled, and n1's pull-up is wider. FRONT_FIX
+     - pa_sequence; pa_stop (en falling at eight phases); row vpair_lv_drive_stop
+     - Fixed. STOP_PAIR_STATE
+   * - 18
+     - At +6 dBm the input node reaches 2.18 V (ff_cold), and at -10 dBm g1 never switches (ss_cold, 1.8 GHz).
+     - no stated input range
+     - The operating range is -3 to +3 dBm, held by its own rows.
+     - bench pa_drive_range; rows pout_900_low_drive and pout_1800_low_drive at ss_hot and ss_cold, vdg_hv_high_drive and vpair_lv_high_drive at ff_cold
+     - Fixed. RANGE_STATE
+   * - 19
+     - pa_stop stopped the drive at a zero crossing, the mildest phase. Stopping 0.72 of a period later gave 5.47 V drain-gate on M2 at ff_cold.
+     - vdg_hv_drive_stop nearly broken
+     - pa_stop stops the drive over 30 ps at ten phases of a cycle and drops en at eight, and the row takes the worst. The retuned network's 21.1 nH choke stores less energy than the 47 nH one.
+     - pa_stop at every corner; row vdg_hv_drive_stop
+     - Fixed. STOP_STATE
+   * - 20
+     - shunt_cap swept the drain from 0 to 3.56 VDD, while the drain spans 0.2 to 4.5 V, which read the ratio 0.05 high.
+     - ratio measured off the operating swing
+     - shunt_cap swings the drain from 0.1 to 2.3 VDD with M3 on and from 0.1 to 2.5 VDD with M3 off, the trough and peak of pa_900 and pa_1800 at tt rounded outward, and takes M3's gate and bias from bias_buffer. C3 was re-centred on the extraction (nine units of 11.7 um).
+     - shunt_cap at every corner and 16 mismatch samples; row shunt_ratio_core of pa_core alone
+     - Fixed. RATIO_STATE

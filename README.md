@@ -5,11 +5,11 @@ eskdualbandpa is a dual-band Class-E driver amplifier, hard IP on SKY130, for a 
 ```
           vdd                               vddpa
            |                                  |
-rfin --[bias_buffer]--x--[pa_driver]--g1--+  choke 47 nH
+rfin --[bias_buffer]--x--[pa_driver]--g1--+  choke 21.1 nH
          | input inverter, Rf             |    |
-         | band -> g3, g4                 |  drain --L2--a--C2--b--Ls--rfout
-         | en   -> en_drv                 |    |               |        |
-         | vb3, vb4 (0.79 vdd)          [pa_core]          [c2_switch]  Lp
+         | supply detector -> en_drv      |  drain --L2--a--C2--b--Ls--rfout
+         | band -> g3, g4                 |    |               |        |
+         | vb3, vb4 (15/19 vdd)         [pa_core]          [c2_switch]  Lp
          +------------------------------ M1 nfet_01v8       M4 g5v0d10v5 |
                                          M2 g5v0d10v5,      and Csw     vss
                                             gate at vdd
@@ -20,13 +20,13 @@ rfin --[bias_buffer]--x--[pa_driver]--g1--+  choke 47 nH
 
 | cell | contents |
 |---|---|
-| bias_buffer | MIM input coupling, self-biased inverter with a poly feedback resistor, RC-filtered en and band, gate drivers for M3 and M4, and two 15/19 poly dividers for vb3 and vb4 |
+| bias_buffer | MIM input coupling, self-biased inverter with a poly feedback resistor, a supply detector that holds the driver off until vdd can hold g1 low, RC-filtered en and band, gate drivers for M3 and M4, and two 15/19 poly dividers for vb3 and vb4 |
 | pa_driver | ratioed NAND with en_drv, three tapered inverters into M1's gate, 360 pF of supply decoupling |
-| pa_core | M1 (1680 um, L 0.15) under M2 (1680 um, L 0.5) with its gate held at vdd by 500 ohm and 20 pF, C3 (2.1 pF MIM) to ground through M3 (1560 um), the C3-M3 bias resistor and M3's gate bypass |
-| c2_switch | Csw (2.76 pF MIM) to ground through M4 (8000 um), its bias resistor and gate bypass |
-| output_network | choke (47 nH), L2 (4.24 nH), C2 (5.13 pF MIM), Ls (0.13 nH) and the port's shunt coil Lp (8.72 nH) |
+| pa_core | M1 (1680 um, L 0.15) under M2 (1680 um, L 0.5) with its gate held at vdd by 500 ohm and 20 pF, C3 (nine 11.7 um MIM units, 2.5 pF) to ground through M3 (1560 um), the C3-M3 bias resistor and M3's gate bypass; drawn in `layout/pa_core.tcl` |
+| c2_switch | Csw (1.96 pF MIM) to ground through M4 (8000 um), its bias resistor and gate bypass |
+| output_network | choke (21.1 nH), L2 (2.46 nH), C2 (10.0 pF MIM), Ls (0.03 nH) and the port's shunt coil Lp (6.21 nH) |
 
-Coils are lumped, outside the drawn core, with Q = 10 at the band's frequency (series R, or a parallel R for the choke, which also has 0.5 ohm of DC resistance). The top level, `cells/eskdualbandpa.spice`, connects the blocks and carries estimated wire loads.
+Coils are lumped, outside the drawn core, with Q = 10 at the band's frequency (series R, or a parallel R for the choke, which also has 0.5 ohm of DC resistance). The top level, `cells/eskdualbandpa.spice`, connects the blocks and carries the estimated loads of the wiring outside the drawn core.
 
 | port | direction | use |
 |---|---|---|
@@ -38,41 +38,70 @@ Coils are lumped, outside the drawn core, with Q = 10 at the band's frequency (s
 | vddpa | supply | power stage through the choke; drain efficiency is taken from its power |
 | vss | ground | bonded with six wires |
 
+## Switching and the load network
+
+The load network is searched on the whole circuit (`make sizing` reports it, `scripts/classe.py --tune` searches it). The search takes the switching point as its goal and the specification's Pout and efficiency rows at ss_hot as constraints. It presents these impedances at the drain (AC of output_network and c2_switch with the bondwire and 50 ohm, tt, from `make sizing`):
+
+| band | drain impedance | Q_out (omega L2 / R) |
+|---|---|---|
+| 900 MHz, M4 off | 16.4 + j18.2 ohm | 0.8 |
+| 1.8 GHz, M4 on | 43.9 + j17.8 ohm | 0.6 |
+
+The 900 MHz band runs close to Class-E, and the switched C3 earns its place there: the technique bench shows the right state of M3 gaining drain efficiency in both bands. Neither band switches at near zero voltage, though. With this stack the optimum Class-E load is 12 ohm in both bands, and every network that brought the switching point under a quarter of the drain's peak lost the Pout rows at ss_hot. The three attempts and the trade are in `doc/failures/class_e_switching.md`, and zvs_900 and zvs_1800 stand unmet in `signoff/pending`.
+
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff run signoff/eskdualbandpa.toml` at the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). The benches bond every pad with 1 nH wires of Q = 30 and take the power figures over the last ten cycles of an 80 ns record.
+Every figure below comes from `signoff run signoff/eskdualbandpa.toml`, with pa_core simulated from its extraction and the other blocks from their schematics, at the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). The limits and corners are in `signoff/eskdualbandpa.limits.toml`, and the project's own rows in `signoff/eskdualbandpa.toml`. The benches bond every pad with 1 nH wires of Q = 30 and take the power figures over the last ten cycles of an 80 ns record.
 
-| row | limit | tt | worst | at |
-|---|---|---|---|---|
-| Pout, 900 MHz | at least 14 dBm | 16.27 | 14.72 | ss_hot |
-| Pout, 1.8 GHz | at least 13 dBm | 16.47 | 14.41 | ss_hot |
-| drain efficiency, 900 MHz | at least 30% | 49.8 | 43.9 | ss_hot |
-| drain efficiency, 1.8 GHz | at least 20% (stretch: 30% at tt) | 43.9 | 34.5 | ss_hot |
-| shunt capacitance ratio | 1.8 to 2.2 | 1.984 | 1.877 and 2.171 | ff_cold, ss_cold |
-| peak drain-gate, g5v0d10v5 | at most 5.5 V | 3.16 | 3.58 | ff_cold, 1.8 GHz |
-| peak pair voltage, 1.8 V devices | at most 1.98 V | 1.876 | 1.955 | ff_cold, 1.8 GHz |
-| total DC power | at most 200 mW | 134.3 (1.8 GHz), 101.9 (900 MHz) | | tt only |
-| input loop phase margin | at least 45 deg | 92.4 | 84.2 | ss_cold |
-| input start-up | at most 1000 ns | 14.4 | 16.8 | ss_cold |
-| peak drain-gate through a drive stop (project row) | at most 5.5 V | 4.80 | 4.86 | ff_cold |
-| model against transistors | within 1 dB | not built | | |
+RESULTS_TABLE
 
-Mismatch (16 samples of the shunt ratio, 4 of each band's Pout, at tt) moves the ratio by less than 0.001 and Pout by less than 0.04 dB. Every locked row is met on the schematic except the two model rows, whose model is not built yet. They and the other parts not built yet are listed in `signoff/pending` with their reasons. The review of the plan and the state of each fault are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/failures/`.
+Mismatch at tt (16 samples of the shunt ratio, 4 of each band's Pout) is in the same run. `signoff run signoff/pa_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, and the shunt ratio on the extracted core alone (RATIO_CORE). The crossings of process, passives, supply and temperature, and the wrong band setting, are in `doc/crossings.md` (`make crossings`, outside CI). The review of the plan and the state of each fault are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/failures/`.
 
-![drain and output at 900 MHz](doc/pa_900_waveforms.png)
-![drain and output at 1.8 GHz](doc/pa_1800_waveforms.png)
+![drain and g1 at 900 MHz](doc/pa_900_waveforms.png)
+![drain and g1 at 1.8 GHz](doc/pa_1800_waveforms.png)
+
+## Layout
+
+pa_core is drawn by `layout/pa_core.tcl` from the kit's device generators: M2 stacked on M1 unit by unit in six columns, M3 in a row beside the C3 bank, C3 as nine equal MIM units with a dummy at each end, and the cascode decoupling and M3's gate bypass above. It covers 326 x 102 um. `make extract` runs signoff's extraction and merges the parallel fingers of Magic's netlist (`scripts/merge_fingers.py`), which the whole-circuit benches simulate about ten times faster with the same figures.
+
+![pa_core layout](doc/pa_core_layout.png)
+
+## Folders
+
+| folder | contents |
+|---|---|
+| cells | one SPICE subcircuit per block, and the top level |
+| layout | the Magic script of pa_core |
+| benches | the ngspice decks, the shared fixture and the generated stress probes |
+| scripts | Pout and switching measurement, the technique figure, sizing and network search, finger merge, crossings, plots |
+| signoff | the configurations of the whole circuit and of pa_core, their locked limits, and the open items |
+| crossings | the configuration and decks of the crossings outside CI |
+| tests | pytest tests of the scripts, and the cases they read |
+| doc | the review table, the failure notes, the crossings and the plots |
+
+| bench | judges |
+|---|---|
+| pa_900, pa_1800 | the whole circuit: Pout, efficiency, DC power, stress and switching point in each band |
+| technique | pa_core's switched C3, each band with M3 held in the other band's state |
+| shunt_cap | pa_core: the shunt ratio over the drain's range, with bias_buffer setting M3 and its bias |
+| input_loop, startup | bias_buffer and pa_driver: the input loop's phase margin, start-up and g1 at rest |
+| pa_sequence | the whole circuit through supply ramps and enable under the carrier |
+| pa_stop | the whole circuit through a drive stop and en falling at each phase of a cycle |
+| pa_drive_range | the whole circuit at -3 dBm (slow corners) and +3 dBm (fast corner) |
 
 ## Use
 
-You need ngspice, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest (matplotlib for `make plots`), and the sign-off command `signoff`. The project does not build signoff. It is a required tool, and only a run whose last line is SIGNOFF PASS is signed off.
+You need ngspice, Magic and netgen, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest (matplotlib for `make plots`, the klayout module for `make layout-png`), and the sign-off command `signoff`. The project does not build signoff. It is a required tool, and only a run whose last line is SIGNOFF PASS is signed off.
 
 | command | what it does |
 |---|---|
 | `make sim` | runs pa_900 and pa_1800 at tt and prints their figures |
-| `make test` | regenerates the stress probes, runs the pytest tests, then `signoff run` on each configuration in `signoff/` |
-| `make sizing` | characterises the stack and prints the Class-E sizing (`scripts/classe.py`; `--tune` retunes the network and rewrites `scripts/classe_tuned.json`) |
-| `make plots` | redraws the waveform plots in `doc/` |
+| `make test` | regenerates the stress probes, runs the pytest tests, draws and extracts pa_core, then `signoff run` on each configuration in `signoff/` |
+| `make layout`, `make extract` | builds `build/layout/pa_core.gds`, then the extraction and its merged netlist |
+| `make sizing` | characterises the stack and reports the network (`scripts/classe.py`; `--tune` searches it) |
+| `make crossings` | runs the crossings and rewrites `doc/crossings.md` |
+| `make plots`, `make layout-png` | redraws the waveform plots and the layout picture in `doc/` |
 
-`.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`. On a clean clone with an empty HOME it took 81 s on 8 cores, of which `make test` took 77 s.
+`.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`. CI_TIME
 
-`benches/stress_probes.inc` is generated by `scripts/stress_probes.py` from the cells. It bounds the drain-gate voltage of every g5v0d10v5 device and the voltage across every terminal pair of every 1.8 V device over the whole record.
+`benches/stress_probes.inc` is generated by `scripts/stress_probes.py` from the cells. It bounds the drain-gate voltage of every g5v0d10v5 device and the voltage across every terminal pair of every 1.8 V device over every record of a bench.

@@ -7,4 +7,6 @@ Bench pa_stop runs a 1.8 GHz burst, stops the drive at 40 ns and takes en low at
 When g1 stays low, the choke's current (about 70 mA at ff_cold) has no path but the drain capacitance and the load network. The energy in the choke rings into a few pF through a characteristic impedance above 100 ohm, and the peak grows as the square root of L.
 
 ## Fix
-The choke is now 47 nH, just above the 42 nH (20 R / omega at 900 MHz) that the shunt ratio needs. pa_stop then gave 5.22 V at ff_cold with Pout and efficiency unchanged in both bands, and 4.86 V once the network had been searched again for the smaller choke. The row vdg_hv_drive_stop, in the project's own configuration, keeps every burst end in the sign-off. A ramp-down at the end of each burst would add margin, and belongs to the burst controller.
+The choke was cut to 47 nH, just above the 42 nH (20 R / omega at 900 MHz) that the shunt ratio needs. pa_stop then gave 5.22 V at ff_cold with Pout and efficiency unchanged in both bands, and 4.86 V once the network had been searched again for the smaller choke. The row vdg_hv_drive_stop, in the project's own configuration, keeps every burst end in the sign-off. A ramp-down at the end of each burst would add margin, and belongs to the burst controller.
+
+The figures above are those of the first cut. The later network search cut the choke to 21.1 nH, and the sweep over the stop phase is in the note on the drive stop at its worst phase.
