@@ -3,6 +3,7 @@
 # C3 bank size, with one dummy unit at each end
 set c3_units 9
 set c3_side 11.7
+set c3_half [expr {$c3_side / 2.0}]
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir
@@ -226,16 +227,16 @@ for {set i 0} {$i <= $c3_units + 1} {incr i} {
     place pa_core_c3 $x $y_c3
     if {$i == 0 || $i == $c3_units + 1} {
         # Short the dummy's plates and tie them to ground
-        rect metal4 [expr {$x + 4.5}] [expr {$y_c3 - 1.0}] [expr {$x + 6.9}] [expr {$y_c3 + 1.0}]
+        rect metal4 [expr {$x + $c3_half - 1.55}] [expr {$y_c3 - 1.0}] [expr {$x + $c3_half + 0.85}] [expr {$y_c3 + 1.0}]
         if {$i == 0} {
-            rect metal3 1.0 [expr {$y_c3 - 5.0}] [expr {$x - 6.0}] [expr {$y_c3 - 2.0}]
+            rect metal3 1.0 [expr {$y_c3 - $c3_half + 1.05}] [expr {$x - $c3_half + 0.05}] [expr {$y_c3 - 2.0}]
         } else {
-            rect metal3 [expr {$x + 6.0}] [expr {$y_c3 - 5.0}] [expr {$width - 1.0}] [expr {$y_c3 - 2.0}]
+            rect metal3 [expr {$x + $c3_half - 0.05}] [expr {$y_c3 - $c3_half + 1.05}] [expr {$width - 1.0}] [expr {$y_c3 - 2.0}]
         }
     } else {
         # Top plate down to the drain bus, bottom plate up to the n3 bus
-        rect metal4 [expr {$x - 6.5}] [expr {$y_drain + 3.4}] [expr {$x + 5.0}] [expr {$y_c3 - 5.0}]
-        rect metal3 [expr {$x - 6.98}] [expr {$y_c3 + 5.0}] [expr {$x + 6.98}] [expr {$n3_y1 + 0.5}]
+        rect metal4 [expr {$x - $c3_half - 0.45}] [expr {$y_drain + 3.4}] [expr {$x + $c3_half - 1.05}] [expr {$y_c3 - $c3_half + 1.05}]
+        rect metal3 [expr {$x - $c3_half - 0.93}] [expr {$y_c3 + $c3_half - 1.05}] [expr {$x + $c3_half + 0.93}] [expr {$n3_y1 + 0.5}]
     }
 }
 set bank_x2 [expr {$bank_x + $bank}]
