@@ -9,7 +9,7 @@ CONFIG := signoff/eskdualbandpa.toml
 test: probes pytest extract signoff
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 
 signoff:
 	@for config in $(CONFIGS); do \
@@ -22,8 +22,8 @@ sim:
 	signoff sim $(CONFIG) pa_900 --corner tt --samples 0
 	signoff sim $(CONFIG) pa_1800 --corner tt --samples 0
 
-sizing:
-	$(PYTHON) scripts/classe.py
+sizing: extract
+	$(PYTHON) scripts/classe.py --core build/extracted/pa_core_merged.spice
 
 probes:
 	$(PYTHON) scripts/stress_probes.py

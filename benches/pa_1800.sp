@@ -10,6 +10,7 @@ eskdualbandpa at 1.8 GHz, 0 dBm in
 
 .control
 set num_threads=1
+echo "pa_1800: 80 ns record"
 run
 set wr_singlescale
 set wr_vecnames

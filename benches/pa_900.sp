@@ -10,6 +10,7 @@ eskdualbandpa at 900 MHz, 0 dBm in
 
 .control
 set num_threads=1
+echo "pa_900: 80 ns record"
 run
 set wr_singlescale
 set wr_vecnames

@@ -90,13 +90,13 @@ Rows 1 to 11 are the faults found in the plan before the first circuit, and B1 t
      - design goal missed
      - The network search on the whole circuit takes the switching point (von_ratio) as its goal, with Pout and efficiency at ss_hot as constraints. L2 fell to 2.46 nH and the choke to 21.1 nH.
      - von_ratio of pa_900 and pa_1800 at every corner; rows zvs_900 and zvs_1800 at tt
-     - Open. von_ratio is ZVS_STATE. Every network that brought it under 0.25 lost a Pout row at ss_hot (three attempts in the failure note on near-zero-voltage switching), and both rows stand in signoff/pending with their best figure.
+     - Open. von_ratio is 0.483 at 900 MHz and 0.851 at 1.8 GHz at tt, 0.419 to 0.568 and 0.829 to 0.924 over the corners (signoff run), against 0.85 and 0.93 before. Every network that brought it under 0.25 lost a Pout row at ss_hot (three attempts in the failure note on near-zero-voltage switching), and both rows stand in signoff/pending with their best figure.
    * - 13
      - The switched shunt capacitor does no work in the low band. With M3 held off at 900 MHz, drain efficiency rose from 49.8% to 52.6%.
      - the technique unshown
      - Follows from 12: the 900 MHz band now runs close to Class-E, where the added C3 is needed.
      - bench technique; rows technique_900 and technique_1800 at tt
-     - Fixed. TECH_STATE
+     - Fixed. The right state of M3 gains 6.84 points at 900 MHz (48.4% against 41.6% with M3 held off) and 22.62 points at 1.8 GHz (44.6% against 22.0% with M3 held on) at tt (signoff run).
    * - 14
      - The docs said R = 12 ohm, but the network presented 31.4 + j14.7 ohm (900 MHz) and 33.4 + j7.4 ohm (1.8 GHz).
      - misleading record
@@ -108,7 +108,7 @@ Rows 1 to 11 are the faults found in the plan before the first circuit, and B1 t
      - breaks vdg_hv at power-up
      - A supply detector in bias_buffer holds en_drv low until vdd is 0.12 to 0.3 V above the level where the driver rests low, with about 100 ns of delay on its rising edge and none on its falling edge.
      - bench pa_sequence (100 ns and 10 us ramps, then a ramp under the carrier); rows vdg_hv_sequence and vpair_lv_sequence at every corner
-     - Fixed. SEQ_STATE
+     - Fixed. g1 stays low in both ramps at every corner, and the rows give at most 3.50 V drain-gate and 1.963 V across a 1.8 V pair, both at ff_cold (signoff run).
    * - 16
      - With en low and the carrier on, the input node sits at 2.47 V to vss at ff_cold.
      - breaks vpair_lv while disabled
@@ -118,24 +118,24 @@ Rows 1 to 11 are the faults found in the plan before the first circuit, and B1 t
    * - 17
      - At en's falling edge the NAND's stack node floats 0.2 V below vss, 2.12 V across the device that x drives.
      - breaks vpair_lv at every disable
-     - A pfet holds the stack node at vdd while disabled, and n1's pull-up is wider. FRONT_FIX
+     - A pfet holds the stack node at vdd while disabled, and n1's pull-up is wider. en_drv's edges take about 1 ns, so the stack node drains before n1's pull-up lets go.
      - pa_sequence; pa_stop (en falling at eight phases); row vpair_lv_drive_stop
-     - Fixed. STOP_PAIR_STATE
+     - Fixed. vpair_lv_drive_stop is 1.967 V at ff_cold (signoff run).
    * - 18
      - At +6 dBm the input node reaches 2.18 V (ff_cold), and at -10 dBm g1 never switches (ss_cold, 1.8 GHz).
      - no stated input range
      - The operating range is -3 to +3 dBm, held by its own rows.
      - bench pa_drive_range; rows pout_900_low_drive and pout_1800_low_drive at ss_hot and ss_cold, vdg_hv_high_drive and vpair_lv_high_drive at ff_cold
-     - Fixed. RANGE_STATE
+     - Fixed. At -3 dBm Pout is 14.31 dBm (900 MHz) and 14.33 dBm (1.8 GHz) at ss_hot. At +3 dBm the stress is 4.10 V drain-gate and 1.964 V across a pair at ff_cold (signoff run).
    * - 19
      - pa_stop stopped the drive at a zero crossing, the mildest phase. Stopping 0.72 of a period later gave 5.47 V drain-gate on M2 at ff_cold.
      - vdg_hv_drive_stop nearly broken
      - pa_stop stops the drive over 30 ps at ten phases of a cycle and drops en at eight, and the row takes the worst. The retuned network's 21.1 nH choke stores less energy than the 47 nH one.
      - pa_stop at every corner; row vdg_hv_drive_stop
-     - Fixed. STOP_STATE
+     - Fixed. The worst over the phases is 4.11 V at ff_cold and 3.79 V at tt (signoff run).
    * - 20
      - shunt_cap swept the drain from 0 to 3.56 VDD, while the drain spans 0.2 to 4.5 V, which read the ratio 0.05 high.
      - ratio measured off the operating swing
      - shunt_cap swings the drain from 0.1 to 2.3 VDD with M3 on and from 0.1 to 2.5 VDD with M3 off, the trough and peak of pa_900 and pa_1800 at tt rounded outward, and takes M3's gate and bias from bias_buffer. C3 was re-centred on the extraction (nine units of 11.7 um).
      - shunt_cap at every corner and 16 mismatch samples; row shunt_ratio_core of pa_core alone
-     - Fixed. RATIO_STATE
+     - Fixed. The ratio on the extracted core is 1.855 (ff_cold) to 2.134 (ss_cold), and 1.9534 to 1.9537 over 16 mismatch samples at tt (signoff run, and signoff run signoff/pa_core.toml for pa_core alone).

@@ -30,12 +30,10 @@ CHOKE_DC_OHM = 0.5
 CHOKE_TIMES = 20.0
 CHOKE_SHUNT_TERM = 0.6
 SWITCH_LOSS = 1.365
-K_SHUNT = 3.56
 CLASS_E_PEAK = 3.56
 BIAS_SHARE = 15 / 19
 LOAD = 50.0
 M4_RON, M4_COFF = 0.53, 3.1e-12
-UNIT_UM = 280.0
 MIM_F_PER_UM2 = 2e-15
 RECORD_NS = 80e-9
 
@@ -43,11 +41,13 @@ RECORD_NS = 80e-9
 CORNERS = {"tt": ("tt", 27, 1.8, "typical"), "ss_hot": ("ss", 85, 1.71, "high"),
            "ss_cold": ("ss", -40, 1.71, "high"), "ff_cold": ("ff", -40, 1.89, "low")}
 
-# the specification's rows, and the switching goal of the search
+# the specification's rows, and the margins and switching floor of the search
 TARGET_DBM = {LOW: 14.0, HIGH: 13.0}
 TARGET_DE = {LOW: 30.0, HIGH: 20.0}
 PDC_MW = 200.0
-VON_GOAL = 0.25
+VON_FLOOR = 0.12
+MARGIN_DB = 0.25
+MARGIN_PTS = 2.0
 NAMES = ("lchoke", "l2", "c2", "ls", "lp", "csw")
 SCALES = {"lchoke": (1e9, "nH"), "l2": (1e9, "nH"), "c2": (1e12, "pF"), "ls": (1e9, "nH"),
           "lp": (1e9, "nH"), "csw": (1e12, "pF")}
@@ -222,12 +222,12 @@ def score(figures):
     result = 0.0
     for (corner, frequency), figure in zip(SEARCH_CASES, figures):
         if corner == "tt":
-            result -= 100 * max(figure["von_ratio"], 0.12)
+            result -= 100 * max(figure["von_ratio"], VON_FLOOR)
             result -= 2 * max(0.0, figure["pdc_total_mw"] - 0.95 * PDC_MW)
         else:
             result += 0.2 * figure["drain_eff_pct"]
-            result -= 100 * max(0.0, TARGET_DBM[frequency] + 0.25 - figure["pout_dbm"])
-            result -= 10 * max(0.0, TARGET_DE[frequency] + 2 - figure["drain_eff_pct"])
+            result -= 100 * max(0.0, TARGET_DBM[frequency] + MARGIN_DB - figure["pout_dbm"])
+            result -= 10 * max(0.0, TARGET_DE[frequency] + MARGIN_PTS - figure["drain_eff_pct"])
     return result
 
 

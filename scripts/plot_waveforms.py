@@ -18,8 +18,9 @@ SOURCE = "extracted pa_core"
 def run(bench):
     """Run the bench at tt and return its waves as {column: array}."""
     folder = f"build/plots/{bench}"
+    # A missed row (zvs_*) makes signoff exit 1, so the plot needs only the record, which --out empties first
     subprocess.run(["signoff", "sim", "signoff/eskdualbandpa.toml", bench, "--corner", "tt", "--samples", "0",
-                    "--out", folder], cwd=ROOT, check=True)
+                    "--out", folder], cwd=ROOT, check=False)
     path = ROOT / folder / f"spec/{bench}/tt/waves.txt"
     with open(path) as handle:
         names = handle.readline().split()

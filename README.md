@@ -53,9 +53,38 @@ The 900 MHz band runs close to Class-E, and the switched C3 earns its place ther
 
 Every figure below comes from `signoff run signoff/eskdualbandpa.toml`, with pa_core simulated from its extraction and the other blocks from their schematics, at the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). The limits and corners are in `signoff/eskdualbandpa.limits.toml`, and the project's own rows in `signoff/eskdualbandpa.toml`. The benches bond every pad with 1 nH wires of Q = 30 and take the power figures over the last ten cycles of an 80 ns record.
 
-RESULTS_TABLE
+| row | bench.figure | limit | tt | worst | at |
+|---|---|---|---|---|---|
+| Pout, 900 MHz | pa_900.pout_dbm | at least 14 dBm | 16.18 | 14.33 | ss_hot |
+| Pout, 1.8 GHz | pa_1800.pout_dbm | at least 13 dBm | 15.84 | 14.41 | ss_hot |
+| drain efficiency, 900 MHz | pa_900.drain_eff_pct | at least 30% | 48.4 | 41.3 | ss_hot |
+| drain efficiency, 1.8 GHz | pa_1800.drain_eff_pct | at least 20% (stretch: 30% at tt) | 44.6 | 39.8 | ss_hot |
+| shunt capacitance ratio | shunt_cap.ratio | 1.8 to 2.2 | 1.954 | 1.855 and 2.134 | ff_cold, ss_cold |
+| peak drain-gate, g5v0d10v5 | pa_900, pa_1800 vdg_hv_max_v | at most 5.5 V | 3.69 | 4.11 | ff_cold, 1.8 GHz |
+| peak pair voltage, 1.8 V devices | pa_900, pa_1800 vpair_lv_max_v | at most 1.98 V | 1.871 | 1.963 | ff_cold, 1.8 GHz |
+| total DC power | pa_900, pa_1800 pdc_total_mw | at most 200 mW | 103.1 (900 MHz), 120.8 (1.8 GHz) | | tt only |
+| input loop phase margin | input_loop.phase_margin_deg | at least 45 deg | 92.4 | 84.3 | ss_cold |
+| input start-up | startup.settle_ns | at most 1000 ns | 14.4 | 137.0 | ss_cold |
+| model against transistors | model.pout_error_900_db, _1800_db | within 1 dB | not built | | |
+| switching point, 900 MHz (project row zvs_900) | pa_900.von_ratio | at most 0.25 at tt | 0.483, unmet | | |
+| switching point, 1.8 GHz (project row zvs_1800) | pa_1800.von_ratio | at most 0.25 at tt | 0.851, unmet | | |
+| gain of the right M3 state, 900 MHz (technique_900) | technique.gain_900_pts | at least 3 points at tt | 6.84 | | |
+| gain of the right M3 state, 1.8 GHz (technique_1800) | technique.gain_1800_pts | at least 3 points at tt | 22.62 | | |
+| peak drain-gate through a drive stop or en falling | pa_stop.vdg_hv_max_v | at most 5.5 V | 3.79 | 4.11 | ff_cold |
+| peak pair voltage through a drive stop or en falling | pa_stop.vpair_lv_max_v | at most 1.98 V | 1.876 | 1.967 | ff_cold |
+| peak drain-gate through supply ramps and enable | pa_sequence.vdg_hv_max_v | at most 5.5 V | 3.04 | 3.50 | ff_cold |
+| peak pair voltage through supply ramps and enable | pa_sequence.vpair_lv_max_v | at most 1.98 V | 1.878 | 1.963 | ff_cold |
+| Pout at -3 dBm in, 900 MHz and 1.8 GHz | pa_drive_range.pout_900_low_dbm, pout_1800_low_dbm | at least 14 and 13 dBm at ss_hot and ss_cold | | 14.31 and 14.33 | ss_hot |
+| stress at +3 dBm in | pa_drive_range.vdg_hv_max_v, vpair_lv_max_v | at most 5.5 and 1.98 V at ff_cold | | 4.10 and 1.964 | ff_cold |
 
-Mismatch at tt (16 samples of the shunt ratio, 4 of each band's Pout) is in the same run. `signoff run signoff/pa_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, and the shunt ratio on the extracted core alone (RATIO_CORE). The crossings of process, passives, supply and temperature, and the wrong band setting, are in `doc/crossings.md` (`make crossings`, outside CI). The review of the plan and the state of each fault are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/failures/`.
+The switching point (von_ratio: the drain at g1's rising mid-supply crossing over the drain's peak) at every corner:
+
+| band | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 900 MHz | 0.483 | 0.568 | 0.494 | 0.419 |
+| 1.8 GHz | 0.851 | 0.924 | 0.915 | 0.829 |
+
+Mismatch at tt, in the same run, keeps the shunt ratio within 1.9534 to 1.9537 over 16 samples, and Pout within 16.163 to 16.175 dBm (900 MHz) and 15.814 to 15.832 dBm (1.8 GHz) over 4. signoff's values.csv labels the whole-circuit rows 'schematic' because four of the blocks are, but the run's cell netlist holds pa_core's merged extraction. `signoff run signoff/pa_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, and the shunt ratio on the extracted core alone (1.954 at tt, 2.055 at ss_hot, 2.134 at ss_cold and 1.855 at ff_cold). The crossings of process, passives, supply and temperature, and the wrong band setting, are in `doc/crossings.md` (`make crossings`, outside CI). The review of the plan and the state of each fault are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/failures/`.
 
 ![drain and g1 at 900 MHz](doc/pa_900_waveforms.png)
 ![drain and g1 at 1.8 GHz](doc/pa_1800_waveforms.png)
@@ -98,10 +127,10 @@ You need ngspice, Magic and netgen, the sky130A PDK under `$PDK_ROOT`, Python 3 
 | `make sim` | runs pa_900 and pa_1800 at tt and prints their figures |
 | `make test` | regenerates the stress probes, runs the pytest tests, draws and extracts pa_core, then `signoff run` on each configuration in `signoff/` |
 | `make layout`, `make extract` | builds `build/layout/pa_core.gds`, then the extraction and its merged netlist |
-| `make sizing` | characterises the stack and reports the network (`scripts/classe.py`; `--tune` searches it) |
+| `make sizing` | characterises the stack and reports the network and the whole circuit on the extracted core (`scripts/classe.py`; `--tune` searches the network) |
 | `make crossings` | runs the crossings and rewrites `doc/crossings.md` |
 | `make plots`, `make layout-png` | redraws the waveform plots and the layout picture in `doc/` |
 
-`.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`. CI_TIME
+`.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`. On a clean clone with an empty HOME it took 221 s on 8 cores, of which `make test` took 218 s.
 
 `benches/stress_probes.inc` is generated by `scripts/stress_probes.py` from the cells. It bounds the drain-gate voltage of every g5v0d10v5 device and the voltage across every terminal pair of every 1.8 V device over every record of a bench.
