@@ -47,7 +47,7 @@ The load network is searched on the whole circuit (`make sizing` reports it, `sc
 | 900 MHz, M4 off | 16.4 + j18.2 ohm | 0.8 |
 | 1.8 GHz, M4 on | 43.9 + j17.8 ohm | 0.6 |
 
-The 900 MHz band runs close to Class-E, and the switched C3 earns its place there: the technique bench shows the right state of M3 gaining drain efficiency in both bands. Neither band switches at near zero voltage, though. With this stack the optimum Class-E load is 12 ohm in both bands, and every network that brought the switching point under a quarter of the drain's peak lost the Pout rows at ss_hot. The three attempts and the trade are in `doc/failures/class_e_switching.md`, and zvs_900 and zvs_1800 stand unmet in `signoff/pending`.
+The 900 MHz band now runs nearer to Class-E (the switch turns on with the drain at 0.48 of its peak at tt, against 0.85 before), and the switched C3 earns its place: the technique bench shows the right state of M3 gaining drain efficiency in both bands. Neither band switches at near zero voltage, though. With this stack the optimum Class-E load is 12 ohm in both bands, and every network that brought the switching point under a quarter of the drain's peak lost the Pout rows at ss_hot. The three attempts and the trade are in the failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" in `doc/failures/`, and zvs_900 and zvs_1800 stand unmet in `signoff/pending`.
 
 ## Results
 
