@@ -108,7 +108,7 @@ Rows 1 to 11 are the faults found in the plan before the first circuit, and B1 t
      - breaks vdg_hv at power-up
      - A supply detector in bias_buffer holds en_drv low until vdd is 0.12 to 0.3 V above the level where the driver rests low, with about 100 ns of delay on its rising edge and none on its falling edge.
      - bench pa_sequence (100 ns and 10 us ramps, then a ramp under the carrier); rows vdg_hv_sequence and vpair_lv_sequence at every corner
-     - Fixed. g1 stays low in both ramps at every corner, and the rows give at most 3.50 V drain-gate and 1.963 V across a 1.8 V pair, both at ff_cold (signoff run).
+     - Fixed. g1 peaks at 0.20 V or less in both ramps at every corner (0.197 V, 100 ns ramp at ss_cold), and the rows give at most 3.50 V drain-gate and 1.963 V across a 1.8 V pair, both at ff_cold (signoff run).
    * - 16
      - With en low and the carrier on, the input node sits at 2.47 V to vss at ff_cold.
      - breaks vpair_lv while disabled
