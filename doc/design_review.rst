@@ -40,7 +40,7 @@ Rows 1 to 11 are the faults found in the plan before the first circuit, and B1 t
    * - 5
      - A choke of 5 R / omega adds 0.6 / (omega^2 L) to the shunt capacitance, twice as much at 900 MHz, and raises the needed ratio to 2.49.
      - risks both Pout rows
-     - The choke is 47 nH, above 20 R / omega = 42 nH. It was 100 nH until row 12 showed its burst-end ringing.
+     - The choke is 47 nH, above 20 R / omega = 42 nH. It was 100 nH until row B1 showed its burst-end ringing.
      - classe.py; shunt_cap
      - Fixed. The needed ratio is 2.18 with the 47 nH choke (classe.py) and 1.877 to 2.171 is measured. The network search absorbs the difference, and both Pout rows are met at every corner (signoff run).
    * - 6
@@ -130,7 +130,7 @@ Rows 1 to 11 are the faults found in the plan before the first circuit, and B1 t
    * - 19
      - pa_stop stopped the drive at a zero crossing, the mildest phase. Stopping 0.72 of a period later gave 5.47 V drain-gate on M2 at ff_cold.
      - vdg_hv_drive_stop nearly broken
-     - pa_stop stops the drive over 30 ps at ten phases of a cycle and drops en at eight, and the row takes the worst. The retuned network's 21.1 nH choke stores less energy than the 47 nH one.
+     - pa_stop stops the drive over 30 ps at eight phases of a cycle and drops en at eight more, and the row takes the worst. The retuned network's 21.1 nH choke stores less energy than the 47 nH one.
      - pa_stop at every corner; row vdg_hv_drive_stop
      - Fixed. The worst over the phases is 4.11 V at ff_cold and 3.79 V at tt (signoff run).
    * - 20
