@@ -70,6 +70,14 @@ def pick_columns(waves, path):
     return picked
 
 
+def read_record(path):
+    """The needed columns of a waves file, with its time column."""
+    waves = read_waves(path)
+    columns = pick_columns(waves, path)
+    columns["time"] = waves["time"]
+    return columns
+
+
 def resample(time, values, start, period, cycles):
     """Values on a uniform grid of POINTS_PER_CYCLE points a cycle from start."""
     steps = np.arange(cycles * POINTS_PER_CYCLE)
@@ -181,9 +189,7 @@ def main():
 
     path = waves_path(arguments.file)
     try:
-        waves = read_waves(path)
-        columns = pick_columns(waves, path)
-        columns["time"] = waves["time"]
+        columns = read_record(path)
         print(f"pout: read {len(columns['time'])} points from {path}")
         pout, pdc_pa, pdc_vdd, von_ratio = measure(columns, arguments.freq, arguments.tstop,
                                         arguments.load, arguments.cycles)

@@ -80,11 +80,10 @@ def control(pairs, figure):
 
 def main():
     parser = argparse.ArgumentParser(description="Terminal-voltage probes")
-    parser.add_argument("--cells", default=str(ROOT / "cells"))
     parser.add_argument("--output", default=str(ROOT / "benches" / "stress_probes.inc"))
     arguments = parser.parse_args()
 
-    high, low = probes(read_subcircuits(arguments.cells))
+    high, low = probes(read_subcircuits(ROOT / "cells"))
     nodes = sorted({node for pair in high + low for node in pair if node != "0"})
     print(f"stress_probes: {len(high)} drain-gate pairs, {len(low)} low-voltage pairs, {len(nodes)} nodes")
     lines = ["* Terminal-voltage probes, written by scripts/stress_probes.py from cells/*.spice", ""]

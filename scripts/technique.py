@@ -14,10 +14,7 @@ BANDS = {"900": 0.9e9, "1800": 1.8e9}
 
 def efficiency(path, freq, tstop, cycles):
     """Drain efficiency in percent of one record."""
-    waves = pout.read_waves(path)
-    columns = pout.pick_columns(waves, path)
-    columns["time"] = waves["time"]
-    power, supply, _, _ = pout.measure(columns, freq, tstop, 50.0, cycles)
+    power, supply, _, _ = pout.measure(pout.read_record(path), freq, tstop, 50.0, cycles)
     return 100 * power / supply
 
 
