@@ -195,18 +195,23 @@ def network_values():
 
 # Whole circuit
 
+def inline_includes(text):
+    """The text with every project include replaced by its file, since ngspice resolves nested
+    relative includes from its working folder, not from the including file."""
+    return re.sub(r"^\.include (\S+)$", lambda match: inline_includes((ROOT / match[1]).read_text()),
+                  text, flags=re.M)
+
+
 def whole_circuit(corner, frequency, values, extra=""):
     """Run pa_900 or pa_1800 with the candidate's cells."""
     deck = (ROOT / "benches" / f"{BENCH[frequency]}.sp").read_text()
     title, body = deck.split("\n", 1)
-    body = re.sub(r"^\.include (\S+)", lambda match: f".include {ROOT / match[1]}", body, flags=re.M)
+    body = inline_includes(body)
     with tempfile.TemporaryDirectory() as folder:
         body = body.replace(".endc", extra + "\n.endc", 1)
         Path(folder, "cells.spice").write_text(cells_text(values))
         log = ngspice(title + "\n" + header(corner) + ".include cells.spice\n" + body, folder)
-        waves = pout.read_waves(str(Path(folder) / "waves.txt"))
-        columns = pout.pick_columns(waves, "waves.txt")
-        columns["time"] = waves["time"]
+        columns = pout.read_record(str(Path(folder) / "waves.txt"))
         power, supply, front, von = pout.measure(columns, frequency, RECORD_NS, LOAD, 10)
     figure = {name: float(number) for name, number in re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.M)}
     figure.update(pout_dbm=10 * math.log10(power / 1e-3), drain_eff_pct=100 * power / supply,
