@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/eskdualbandpa.toml
 
-.PHONY: test pytest signoff sim sizing probes plots clean
+.PHONY: test pytest model-test signoff sim sizing probes plots datasheet sweep clean
 
-test: probes pytest extract signoff
+test: probes pytest model-test extract signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -17,6 +17,17 @@ signoff:
 	  echo "make: signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Build and run the model's testbench in Verilator
+model-test:
+	@mkdir -p build/model_tb
+	verilator -f model/verilator.f --Mdir build/model_tb model/eskdualbandpa_model.sv \
+	  model/eskdualbandpa_model_tb.sv --top-module eskdualbandpa_model_tb > build/model_tb/verilator.log
+	build/model_tb/Veskdualbandpa_model_tb
+
+# Sweep the model over supply and input level at every corner, outside CI
+sweep: extract
+	$(PYTHON) scripts/model_sweep.py
 
 sim:
 	signoff sim $(CONFIG) pa_900 --corner tt --samples 0
@@ -30,6 +41,10 @@ probes:
 
 plots:
 	$(PYTHON) scripts/plot_waveforms.py
+
+# Needs the model sweeps of make sweep. The script also redraws the waveform plots
+datasheet: extract layout-png
+	$(PYTHON) scripts/datasheet.py
 
 .PHONY: layout extract layout-png
 PDK_ROOT ?= /opt/pdk

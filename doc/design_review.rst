@@ -1,7 +1,9 @@
 Design review
 =============
 
-Rows 1 to 11 are the faults found in the plan before the first circuit, and B1 the case on ending a transmission from a second reading of the plan. Rows 12 to 20 come from the review of the first cut. Each row gives the failing case as it was found, its severity, the fix, the bench or script that covers it, and its state now. The state of rows 1 to 11 and B1 was written for the first cut and keeps its figures. Figures named "signoff run" in rows 12 to 20 come from ``signoff run signoff/eskdualbandpa.toml`` with pa_core from its extraction at the four corners, and figures named "classe.py" from ``make sizing``.
+The amplifier is a dual-band Class-E driver amplifier on SKY130 for 900 MHz and 1.8 GHz. M3 switches C3 into the shunt capacitance at the drain, and M4 switches Csw into the output network at 1.8 GHz. The table lists the faults found in this design. For every fault it gives you the failing case as it was found, its severity, the fix, the bench or script that covers it and its state now.
+
+Rows 1 to 11 are the faults found in the plan before the first circuit, and row B1 is the case on ending a transmission, found in a second reading of the plan. Rows 12 to 20 come from the review of the first cut. The state of rows 1 to 11 and B1 was written for the first cut and keeps its figures. Figures marked "signoff run" in rows 12 to 20 come from ``signoff run signoff/eskdualbandpa.toml`` with pa_core from its extraction at the four corners, and figures marked "classe.py" come from ``make sizing``.
 
 .. list-table::
    :header-rows: 1
@@ -14,37 +16,37 @@ Rows 1 to 11 are the faults found in the plan before the first circuit, and B1 t
      - Covered by
      - State
    * - 1
-     - A choke with a series R for Q = 10 carries the DC current through 12 to 24 ohm, so the drain sees 0.67 to 0.84 of VDD and Pout falls 1.5 to 3.5 dB.
+     - If you give the choke a series R for Q = 10, it carries the DC current through 12 to 24 ohm, so the drain sees 0.67 to 0.84 of VDD and Pout falls 1.5 to 3.5 dB.
      - blocks pout_900, pout_1800
-     - The choke's loss is a parallel R of 10 omega L with 0.5 ohm in series for DC. RF-only coils keep their series R.
-     - pa_900 and pa_1800 at ss_hot; choke DC drop in classe.py
+     - The choke's loss is a parallel R of 10 omega L, with 0.5 ohm in series for DC. RF-only coils keep their series R.
+     - pa_900 and pa_1800 at ss_hot, and the choke DC drop in classe.py
      - Fixed. The DC drop is 24 to 31 mV (classe.py). Pout at ss_hot is 14.72 dBm at 900 MHz and 14.41 dBm at 1.8 GHz (signoff run).
    * - 2
-     - Sizing M3 from Cdd,M2 = 2 Cdd,M3 by finger count ignores the charge of M2's channel and the M1-M2 node, and the ratio comes out near 1.64.
+     - If you size M3 from Cdd,M2 = 2 Cdd,M3 by finger count, you leave out the charge of M2's channel and of the M1-M2 node, and the ratio comes out near 1.64.
      - blocks shunt_ratio
      - M3 and C3 are sized from the measured charge of the whole stack (0.775 fF/um against 0.393 fF/um for an off g5v0d10v5 drain), and C3 is trimmed on shunt_cap.
      - shunt_cap at every corner and 16 mismatch samples
      - Fixed. The ratio is 1.877 to 2.171 over the corners and 1.984 in every mismatch sample (signoff run).
    * - 3
-     - With the stack charge counted, M2 fits only about 830 um at R = 24 ohm, Ron is 6.7 ohm at ss_hot and Pout comes out near 13 dBm in both bands.
+     - Once the stack charge is counted, M2 fits only about 830 um at R = 24 ohm. Ron is then 6.7 ohm at ss_hot, and Pout comes out near 13 dBm in both bands.
      - blocks pout_900, pout_1800
-     - R is lowered to 12 ohm and the stack widened to 1680 um, so the switch loss keeps its share while the power rises. The network was searched by simulation at tt and ss_hot, because Sokal's load assumes a near-ideal switch, and M4 was doubled to 8000 um.
-     - classe.py; pa_900 and pa_1800 at ss_hot
+     - R is lowered to 12 ohm and the stack widened to 1680 um, so the switch loss keeps its share while the power rises. Sokal's load assumes a near-ideal switch, so the network was searched by simulation at tt and ss_hot. M4 was doubled to 8000 um.
+     - classe.py, and pa_900 and pa_1800 at ss_hot
      - Fixed. Pout at ss_hot is 14.72 dBm at 900 MHz and 14.41 dBm at 1.8 GHz, with 43.9% and 34.5% drain efficiency (signoff run). The first cut of the network, searched at tt alone, gave 12.25 dBm at 1.8 GHz.
    * - 4
-     - A C2 network of capacitors with one shunt switch cannot present the Class-E load in both bands at Q_out = 2. The best leaves 27 - j50 ohm at 1.8 GHz.
+     - A C2 network of capacitors with one shunt switch cannot present the Class-E load in both bands at Q_out = 2. The best such network leaves 27 - j50 ohm at 1.8 GHz.
      - risks pout_1800, de_1800
-     - C2, a series coil Ls and the shunt coil Lp at the port, with M4 switching Csw to ground at the node between C2 and Ls. M4 is on at 1.8 GHz. The search shortened Ls to 0.13 nH.
-     - classe.py network solution; pa_1800
+     - The network is C2, a series coil Ls and the shunt coil Lp at the port, and M4 switches Csw to ground at the node between C2 and Ls. M4 is on at 1.8 GHz. The search shortened Ls to 0.13 nH.
+     - classe.py network solution, and pa_1800
      - Fixed. At tt, 1.8 GHz gives 16.47 dBm at 43.9% drain efficiency (signoff run), and M4 carries 49 mA rms (classe.py).
    * - 5
      - A choke of 5 R / omega adds 0.6 / (omega^2 L) to the shunt capacitance, twice as much at 900 MHz, and raises the needed ratio to 2.49.
      - risks both Pout rows
      - The choke is 47 nH, above 20 R / omega = 42 nH. It was 100 nH until row B1 showed its burst-end ringing.
-     - classe.py; shunt_cap
-     - Fixed. The needed ratio is 2.18 with the 47 nH choke (classe.py) and 1.877 to 2.171 is measured. The network search absorbs the difference, and both Pout rows are met at every corner (signoff run).
+     - classe.py and shunt_cap
+     - Fixed. The needed ratio is 2.18 with the 47 nH choke (classe.py), and 1.877 to 2.171 is measured. The network search absorbs the difference, and both Pout rows are met at every corner (signoff run).
    * - 6
-     - M1 ten times wider than needed is an 18 pF gate, 157 mW of driver power at 1.8 GHz and 6.8 pF more midpoint charge.
+     - If M1 is ten times wider than needed, its gate is 18 pF. That costs 157 mW of driver power at 1.8 GHz and adds 6.8 pF of midpoint charge.
      - blocks pdc_1800, shunt_ratio
      - M1 has M2's width, 1680 um.
      - pa_1800 pdc_total_mw
@@ -52,23 +54,23 @@ Rows 1 to 11 are the faults found in the plan before the first circuit, and B1 t
    * - 7
      - Cgd of M3 and M4 pushes RF into the 1.8 V inverters that hold their gates, and their pairs see 2.0 to 2.45 V. M2's Cgd current reaches the cascode gate.
      - blocks vpair_lv_1800
-     - 6 pF of MIM on M3's gate and 8 pF on M4's, each behind a 10 kohm poly resistor from its 1.8 V driver, and 20 pF on the cascode gate behind 500 ohm. The first cut had only the 2 pF bypass, and g4 still dipped to -0.29 V at tt.
-     - pa_900, pa_1800 vpair_lv_max_v and vdg_hv_max_v at ff_cold
+     - M3's gate carries 6 pF of MIM and M4's 8 pF, each behind a 10 kohm poly resistor from its 1.8 V driver. The cascode gate carries 20 pF behind 500 ohm. The first cut had only the 2 pF bypass, and g4 still dipped to -0.29 V at tt.
+     - pa_900 and pa_1800, vpair_lv_max_v and vdg_hv_max_v at ff_cold
      - Fixed. The gate drivers are no longer among the worst pairs, and vpair_lv is 1.876 V at tt and 1.955 V at ff_cold (signoff run).
    * - 8
      - The vss bondwires carry about 80 mA of fundamental and bounce by 0.2 V at 1.8 GHz, so the first gate on en or band sees 2.09 V.
      - blocks vpair_lv rows
-     - A 10 ns RC filter on en and band, six vss wires, two vdd wires and 360 pF of MIM across the driver supply, which puts the supply resonance near 380 MHz. With 120 pF it sat near 650 MHz and the supply rang to 1.97 V.
-     - pa_900, pa_1800 at ff_cold
+     - A 10 ns RC filter on en and band, six vss wires, two vdd wires and 360 pF of MIM across the driver supply. The 360 pF puts the supply resonance near 380 MHz. With 120 pF it sat near 650 MHz and the supply rang to 1.97 V.
+     - pa_900 and pa_1800 at ff_cold
      - Fixed. vpair_lv is 1.953 V (900 MHz) and 1.955 V (1.8 GHz) at ff_cold (signoff run). It was 2.013 V with 120 pF.
    * - 9
-     - A C3-M3 bias of 0.92 VDD gives 5.52 V drain-gate on M3 at 1.89 V, and the usable window at ff_cold is 0.77 to 0.89 VDD.
+     - If you bias the C3-M3 node at 0.92 VDD, M3 sees 5.52 V drain-gate at 1.89 V. The usable window at ff_cold is 0.77 to 0.89 VDD.
      - risks vdg_hv_1800
-     - Bias at 15/19 = 0.79 VDD from a divider of equal poly units.
-     - pa_1800 vdg_hv_max_v at ff_cold; classe.py node swings
+     - The node is biased at 15/19 = 0.79 VDD from a divider of equal poly units.
+     - pa_1800 vdg_hv_max_v at ff_cold, and the node swings in classe.py
      - Fixed. The C3-M3 node swings 0.14 to 3.57 V at ff_cold (classe.py), and vdg_hv is 3.58 V at 1.8 GHz and 2.73 V at 900 MHz at ff_cold (signoff run).
    * - 10
-     - With en high and no input, the self-biased inverter rests at its trip point, the chain sits at mid-rail and M1 conducts 100 to 200 mA.
+     - If en is high and there is no input, the self-biased inverter rests at its trip point, the chain sits at mid-rail and M1 conducts 100 to 200 mA.
      - minor, no row
      - The first driver stage is a ratioed NAND with a higher trip point, and a bleed resistor holds the inverter's input about 60 mV off its trip point.
      - startup, no-input interval
@@ -80,7 +82,7 @@ Rows 1 to 11 are the faults found in the plan before the first circuit, and B1 t
      - CI time in the README
      - Fixed. A whole-circuit run takes about 10 s, and the whole signoff run about 1 minute on 8 cores.
    * - B1
-     - Ending a transmission at 1.8 GHz and 1.89 V leaves the choke's current ringing into the drain, about 6 V above vddpa, and no bench looks at that moment.
+     - If you end a transmission at 1.8 GHz and 1.89 V, the choke's current rings into the drain, about 6 V above vddpa. No bench looks at that moment.
      - blocks vdg_hv rows at every burst end
      - The project's own row vdg_hv_drive_stop bounds the peak drain-gate voltage through a burst, its drive stop and en falling (bench pa_stop). The choke was cut from 100 nH to 47 nH, which lowers the ringing as the square root of L.
      - pa_stop at every corner
@@ -89,53 +91,53 @@ Rows 1 to 11 are the faults found in the plan before the first circuit, and B1 t
      - Neither band runs in Class-E. The switch turns on with the drain at 0.85 (900 MHz) and 0.93 (1.8 GHz) of its peak, and the network was searched for the Pout margin alone.
      - design goal missed
      - The network search on the whole circuit takes the switching point (von_ratio) as its goal, with Pout and efficiency at ss_hot as constraints. L2 fell to 2.46 nH and the choke to 21.1 nH.
-     - von_ratio of pa_900 and pa_1800 at every corner; rows zvs_900 and zvs_1800 at tt
-     - Open. von_ratio is 0.483 at 900 MHz and 0.851 at 1.8 GHz at tt, 0.419 to 0.568 and 0.829 to 0.924 over the corners (signoff run), against 0.85 and 0.93 before. Every network that brought it under 0.25 lost a Pout row at ss_hot (three attempts in the failure note on near-zero-voltage switching), and both rows stand in signoff/pending with their best figure.
+     - von_ratio of pa_900 and pa_1800 at every corner, and rows zvs_900 and zvs_1800 at tt
+     - Open. At tt von_ratio is 0.483 at 900 MHz and 0.851 at 1.8 GHz, and over the corners it is 0.419 to 0.568 and 0.829 to 0.924 (signoff run), against 0.85 and 0.93 before. Every network that brought it under 0.25 lost a Pout row at ss_hot (three attempts in the failure note on near-zero-voltage switching). Both rows stand in signoff/pending with their best figure.
    * - 13
-     - The switched shunt capacitor does no work in the low band. With M3 held off at 900 MHz, drain efficiency rose from 49.8% to 52.6%.
+     - The switched shunt capacitor does no work in the low band. If you hold M3 off at 900 MHz, drain efficiency rises from 49.8% to 52.6%.
      - the technique unshown
-     - Follows from 12: the 900 MHz band now runs close to Class-E, where the added C3 is needed.
-     - bench technique; rows technique_900 and technique_1800 at tt
-     - Fixed. The right state of M3 gains 6.84 points at 900 MHz (48.4% against 41.6% with M3 held off) and 22.62 points at 1.8 GHz (44.6% against 22.0% with M3 held on) at tt (signoff run).
+     - This follows from row 12. The 900 MHz band now runs close to Class-E, where the added C3 is needed.
+     - bench technique, with rows technique_900 and technique_1800 at tt
+     - Fixed. At tt the right state of M3 gains 6.84 points at 900 MHz (48.4% against 41.6% with M3 held off) and 22.62 points at 1.8 GHz (44.6% against 22.0% with M3 held on) (signoff run).
    * - 14
      - The docs said R = 12 ohm, but the network presented 31.4 + j14.7 ohm (900 MHz) and 33.4 + j7.4 ohm (1.8 GHz).
      - misleading record
      - classe.py reports the impedance at the drain in each band, with Q_out and the second and third harmonics, from an AC run of output_network and c2_switch.
-     - classe.py; README
+     - classe.py and the README
      - Fixed. 16.4 + j18.2 ohm, Q_out 0.8 at 900 MHz and 43.9 + j17.8 ohm, Q_out 0.6 at 1.8 GHz (classe.py), quoted in the README.
    * - 15
-     - A 100 ns ramp of vdd with vddpa present and no input drives g1 high near vdd = 1.3 V at ff_cold, and M2's drain-gate reaches 7.91 V when M1 opens.
+     - If you ramp vdd in 100 ns with vddpa present and no input, g1 goes high near vdd = 1.3 V at ff_cold, and M2's drain-gate reaches 7.91 V when M1 opens.
      - breaks vdg_hv at power-up
-     - A supply detector in bias_buffer holds en_drv low until vdd is 0.12 to 0.3 V above the level where the driver rests low, with about 100 ns of delay on its rising edge and none on its falling edge.
-     - bench pa_sequence (100 ns and 10 us ramps, then a ramp under the carrier); rows vdg_hv_sequence and vpair_lv_sequence at every corner
-     - Fixed. g1 peaks at 0.20 V or less in both ramps at every corner (0.197 V, 100 ns ramp at ss_cold), and the rows give at most 3.50 V drain-gate and 1.963 V across a 1.8 V pair, both at ff_cold (signoff run).
+     - A supply detector in bias_buffer holds en_drv low until vdd is 0.12 to 0.3 V above the level where the driver rests low. Its rising edge is delayed by about 100 ns and its falling edge not at all.
+     - bench pa_sequence (100 ns and 10 us ramps, then a ramp under the carrier), with rows vdg_hv_sequence and vpair_lv_sequence at every corner
+     - Fixed. g1 peaks at 0.20 V or less in both ramps at every corner (0.197 V, 100 ns ramp at ss_cold). The rows give at most 3.50 V drain-gate and 1.963 V across a 1.8 V pair, both at ff_cold (signoff run).
    * - 16
-     - With en low and the carrier on, the input node sits at 2.47 V to vss at ff_cold.
+     - If you hold en low with the carrier on, the input node sits at 2.47 V to vss at ff_cold.
      - breaks vpair_lv while disabled
      - The input inverter stays biased while disabled, and en gates the driver only.
      - pa_sequence, en low under the carrier
      - Fixed, in the same rows as 15.
    * - 17
-     - At en's falling edge the NAND's stack node floats 0.2 V below vss, 2.12 V across the device that x drives.
+     - At en's falling edge the NAND's stack node floats 0.2 V below vss, which puts 2.12 V across the device that x drives.
      - breaks vpair_lv at every disable
      - A pfet holds the stack node at vdd while disabled, and n1's pull-up is wider. en_drv's edges take about 1 ns, so the stack node drains before n1's pull-up lets go.
-     - pa_sequence; pa_stop (en falling at eight phases); row vpair_lv_drive_stop
+     - pa_sequence, pa_stop (en falling at eight phases) and row vpair_lv_drive_stop
      - Fixed. vpair_lv_drive_stop is 1.967 V at ff_cold (signoff run).
    * - 18
-     - At +6 dBm the input node reaches 2.18 V (ff_cold), and at -10 dBm g1 never switches (ss_cold, 1.8 GHz).
+     - At +6 dBm of drive the input node reaches 2.18 V (ff_cold), and at -10 dBm g1 never switches (ss_cold, 1.8 GHz).
      - no stated input range
-     - The operating range is -3 to +3 dBm, held by its own rows.
-     - bench pa_drive_range; rows pout_900_low_drive and pout_1800_low_drive at ss_hot and ss_cold, vdg_hv_high_drive and vpair_lv_high_drive at ff_cold
+     - The operating range is -3 to +3 dBm, and its own rows hold it.
+     - bench pa_drive_range, with rows pout_900_low_drive and pout_1800_low_drive at ss_hot and ss_cold and rows vdg_hv_high_drive and vpair_lv_high_drive at ff_cold
      - Fixed. At -3 dBm Pout is 14.31 dBm (900 MHz) and 14.33 dBm (1.8 GHz) at ss_hot. At +3 dBm the stress is 4.10 V drain-gate and 1.964 V across a pair at ff_cold (signoff run).
    * - 19
-     - pa_stop stopped the drive at a zero crossing, the mildest phase. Stopping 0.72 of a period later gave 5.47 V drain-gate on M2 at ff_cold.
+     - pa_stop stopped the drive at a zero crossing, which is the mildest phase. Stopping it 0.72 of a period later gave 5.47 V drain-gate on M2 at ff_cold.
      - vdg_hv_drive_stop nearly broken
      - pa_stop stops the drive over 30 ps at eight phases of a cycle and drops en at eight more, and the row takes the worst. The retuned network's 21.1 nH choke stores less energy than the 47 nH one.
-     - pa_stop at every corner; row vdg_hv_drive_stop
+     - pa_stop at every corner, and row vdg_hv_drive_stop
      - Fixed. The worst over the phases is 4.11 V at ff_cold and 3.79 V at tt (signoff run).
    * - 20
-     - shunt_cap swept the drain from 0 to 3.56 VDD, while the drain spans 0.2 to 4.5 V, which read the ratio 0.05 high.
+     - shunt_cap swept the drain from 0 to 3.56 VDD, while the drain spans 0.2 to 4.5 V, so it read the ratio 0.05 high.
      - ratio measured off the operating swing
-     - shunt_cap swings the drain from 0.1 to 2.3 VDD with M3 on and from 0.1 to 2.5 VDD with M3 off, the trough and peak of pa_900 and pa_1800 at tt rounded outward, and takes M3's gate and bias from bias_buffer. C3 was re-centred on the extraction (nine units of 11.7 um).
-     - shunt_cap at every corner and 16 mismatch samples; row shunt_ratio_core of pa_core alone
+     - shunt_cap swings the drain from 0.1 to 2.3 VDD with M3 on and from 0.1 to 2.5 VDD with M3 off, which are the trough and peak of pa_900 and pa_1800 at tt rounded outward. It takes M3's gate and bias from bias_buffer. C3 was re-centred on the extraction (nine units of 11.7 um).
+     - shunt_cap at every corner and 16 mismatch samples, and row shunt_ratio_core of pa_core alone
      - Fixed. The ratio on the extracted core is 1.855 (ff_cold) to 2.134 (ss_cold), and 1.9534 to 1.9537 over 16 mismatch samples at tt (signoff run, and signoff run signoff/pa_core.toml for pa_core alone).

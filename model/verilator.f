@@ -1,0 +1,4 @@
+--binary
+--timing
+-j 1
+--unroll-count 1

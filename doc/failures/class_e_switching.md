@@ -1,18 +1,20 @@
 # Near-zero-voltage switching costs the Pout rows at ss_hot
 
 ## Symptom
-You can tune the network so that the switch turns on near zero drain voltage in either band, but not while Pout at ss_hot stays above the specification's 14 dBm (900 MHz) and 13 dBm (1.8 GHz). The zvs_900 and zvs_1800 rows (von_ratio at most 0.25 at tt) stay open. The landed network is the best one found that meets every binding row, and it is listed with its von_ratio in signoff/pending.
+You can tune the network so that the switch turns on near zero drain voltage in either band, but not while Pout at ss_hot stays above the specification's 14 dBm (900 MHz) and 13 dBm (1.8 GHz). The zvs_900 and zvs_1800 rows (von_ratio at most 0.25 at tt) therefore stay open. The landed network is the best one found that meets every binding row, and you will find it in signoff/pending with its von_ratio.
 
 ## Cause
-The stack's Ron times its shunt capacitance fixes the switch loss of a Class-E stage, about 1.365 Ron / R at the optimum R. With the 1680 um stack and C3 in either state the measured shunt capacitance is 3.3 pF and 1.7 pF, so the optimum R is 12 to 13 ohm in both bands and the switch alone loses 30 to 36% at tt and over 40% at ss_hot. At 12 to 13 ohm the L-match to 50 ohm and L2 then lose another 30 to 40% in coils of Q = 10. The stack's charge is also strongly nonlinear: near zero drain voltage the capacitance is several times its mean, so the last volt before turn-on discharges slowly and the drain reaches zero only with R at or below the optimum. A narrower stack raises R and lowers the coil losses, but the same Ron x C sets the switch loss and Pout falls with 1/R.
+The switch loss of a Class-E stage is set by the stack's Ron times its shunt capacitance, and is about 1.365 Ron / R at the optimum R. With the 1680 um stack the measured shunt capacitance is 3.3 pF and 1.7 pF for the two states of C3, so the optimum R is 12 to 13 ohm in both bands. At that R the switch alone loses 30 to 36% at tt and over 40% at ss_hot, and the L-match to 50 ohm and L2 lose another 30 to 40% in coils of Q = 10.
+
+Note also that the stack's charge is strongly nonlinear. Near zero drain voltage the capacitance is several times its mean, so the last volt before turn-on discharges slowly and the drain reaches zero only with R at or below the optimum. If you narrow the stack, R rises and the coil losses fall, but the same Ron x C sets the switch loss and Pout falls with 1/R.
 
 ## Attempts
-Each attempt ran the whole circuit on the schematic (pa_900 and pa_1800 decks, the network values put into the cells, figures from scripts/pout.py).
-1. Sokal's finite-Q network at R = 12 ohm (C2 6.99 pF, Ls 0.68 nH, Csw 6.52 pF, Lp 2.92 nH, L2 4.24 nH), as solved by the first sizing script. von_ratio 0.16 (900 MHz) and 0.17 (1.8 GHz) at tt, but Pout 12.05 and 9.32 dBm with 25% and 11% drain efficiency at ss_hot.
-2. Drain impedance targets with the 1680 um stack: R from 10 to 25 ohm, X from 0.8 R to 1.8 R and L2 from 3 to 7 nH, each solved for C2, Ls, Csw and Lp by the linear model of the network and run at tt. von_ratio stays at or below 0.25 only for R of 13 ohm or less. The best at 900 MHz (R = 13 ohm, X = 1.8 R, L2 = 3 nH) gave von_ratio 0.21 and 15.07 dBm at tt, and 13.35 dBm at ss_hot. The best at 1.8 GHz (R = 13 ohm, X = 1.4 R, L2 = 5 nH) gave von_ratio 0.17 and 14.18 dBm at 26% at tt, with 22 mW of the 100 mW stage power lost in L2.
-3. A 1120 um stack with five C3 units (shunt ratio 2.05 at tt, C_sh,H 1.1 pF), the same targets. Switching reached von_ratio 0.19 to 0.20 at R = 14 to 17 ohm, with 13.38 dBm at 900 MHz and 11.79 dBm at 1.8 GHz already at tt.
+Each attempt ran the whole circuit on the schematic in the pa_900 and pa_1800 decks, with the network values put into the cells and the figures taken from scripts/pout.py. The networks and figures below are those of the design at the time of each attempt.
+1. Sokal's finite-Q network at R = 12 ohm (C2 6.99 pF, Ls 0.68 nH, Csw 6.52 pF, Lp 2.92 nH, L2 4.24 nH), as solved by the first sizing script. It gave von_ratio 0.16 (900 MHz) and 0.17 (1.8 GHz) at tt, but Pout was 12.05 and 9.32 dBm with 25% and 11% drain efficiency at ss_hot.
+2. Drain impedance targets with the 1680 um stack, with R from 10 to 25 ohm, X from 0.8 R to 1.8 R and L2 from 3 to 7 nH. Each target was solved for C2, Ls, Csw and Lp by the linear model of the network and run at tt. von_ratio stays at or below 0.25 only for R of 13 ohm or less. The best at 900 MHz (R = 13 ohm, X = 1.8 R, L2 = 3 nH) gave von_ratio 0.21 and 15.07 dBm at tt, and 13.35 dBm at ss_hot. The best at 1.8 GHz (R = 13 ohm, X = 1.4 R, L2 = 5 nH) gave von_ratio 0.17 and 14.18 dBm at 26% at tt, with 22 mW of the 100 mW stage power lost in L2.
+3. A 1120 um stack with five C3 units (shunt ratio 2.05 at tt, C_sh,H 1.1 pF) and the same targets. Switching reached von_ratio 0.19 to 0.20 at R = 14 to 17 ohm, but Pout was 13.38 dBm at 900 MHz and 11.79 dBm at 1.8 GHz already at tt.
 
-A gate drive with its duty cycle set from 0.3 to 0.5 (an ideal pulse in place of pa_driver, a trial only) moved neither figure enough: 0.5 gave the same result as pa_driver.
+A gate drive with its duty cycle set from 0.3 to 0.5 was also tried, as a trial only, with an ideal pulse in place of pa_driver. It moved neither figure enough, and a duty cycle of 0.5 gave the same result as pa_driver.
 
 ## Fix
-The network is searched with von_ratio as the goal and the binding rows as constraints (`scripts/classe.py --tune`, with the extracted core's wiring). The search lowered L2 to 3 nH and the choke to 25.8 nH, which absorbs the choke's feed term, and it keeps near-Class-E operation at 900 MHz, where the switched capacitor now earns its place: the technique bench shows the right state of M3 gaining in both bands. The figures of the landed network are in the README.
+The network is searched with von_ratio as the goal and the binding rows as constraints (`scripts/classe.py --tune`, with the extracted core's wiring). The search lowered L2 to 3 nH and the choke to 25.8 nH, which absorbs the choke's feed term. It keeps near-Class-E operation at 900 MHz, where the switched capacitor now earns its place, and the technique bench shows the right state of M3 gaining in both bands. The L2 and choke values above are those of that search, and you will find the figures of the landed network in the README.

@@ -1,13 +1,13 @@
 # Drawing pa_core
 
 ## Symptom
-The first extractions of pa_core failed LVS, then gave a shunt ratio of 1.67 at tt against 1.98 on the schematic.
+The first extractions of pa_core failed LVS, and then gave a shunt ratio of 1.67 at tt against 1.98 on the schematic.
 
 ## Cause
-Four things met on the way:
-- Magic's device generators paint over a cell that is already loaded, so a second run of the script left longer diffusion behind and W came out 3% wide.
+Four problems came up:
+- Magic's device generators paint over a cell that is already loaded. If you run the script a second time, longer diffusion is left behind and W comes out 3% wide.
 - The generator's metal1 runs the whole length of every source and drain strip. Neighbouring strips and the poly fingers then couple the drain to mid (273 fF) and n3 to vss (314 fF), which raises the high-band shunt capacitance far more than the low band's.
-- Stacking M2 on M1 unit by unit gives six separate mid nets, and netgen refused to merge the parallel devices against the schematic's one mid.
+- If you stack M2 on M1 unit by unit, you get six separate mid nets, and netgen refuses to merge the parallel devices against the schematic's one mid.
 - Magic applies the MIM spacing rule (capm.11, 1.34 um) between plates of the same net, and forbids via2 within 0.1 um of a MIM edge (capm.8).
 
 ## Fix
