@@ -126,9 +126,9 @@ Rows 1 to 11 are the faults found in the plan before the first circuit, and row 
    * - 18
      - At +6 dBm of drive the input node reaches 2.18 V (ff_cold), and at -10 dBm g1 never switches (ss_cold, 1.8 GHz).
      - no stated input range
-     - The operating range is -3 to +3 dBm, and its own rows hold it.
+     - The operating range is -3 to +3 dBm, stated in the datasheet, and its own rows hold it. The model bench finds the input level below which g1 stops swinging rail to rail in each band.
      - bench pa_drive_range, with rows pout_900_low_drive and pout_1800_low_drive at ss_hot and ss_cold and rows vdg_hv_high_drive and vpair_lv_high_drive at ff_cold
-     - Fixed. At -3 dBm Pout is 14.31 dBm (900 MHz) and 14.33 dBm (1.8 GHz) at ss_hot. At +3 dBm the stress is 4.10 V drain-gate and 1.964 V across a pair at ff_cold (signoff run).
+     - Fixed. At -3 dBm Pout is 14.31 dBm (900 MHz) and 14.33 dBm (1.8 GHz) at ss_hot. At +3 dBm the stress is 4.10 V drain-gate and 1.964 V across a pair at ff_cold (signoff run). The driver's threshold is -6.7 dBm at worst (1.8 GHz, ss_cold, make sweep).
    * - 19
      - pa_stop stopped the drive at a zero crossing, which is the mildest phase. Stopping it 0.72 of a period later gave 5.47 V drain-gate on M2 at ff_cold.
      - vdg_hv_drive_stop nearly broken

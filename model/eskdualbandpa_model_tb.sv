@@ -47,6 +47,16 @@ module eskdualbandpa_model_tb;
     ) saturated (.band(1'b0), .en(1'b1), .pin_dbm(0.0), .vddpa_v(1.8), .pout_dbm(saturated_pout_dbm),
                  .idc_ma(saturated_idc_ma));
 
+    // Sokal's ideal Class-E at R = 10 ohm, 1 GHz and 1 V: lossless switch, load R (1 + j1.1525) open at the
+    // harmonics, C_sh = 0.1836 / (omega R) = 2.922 pF, so Pout = 0.5768 V^2 / R = 17.61 dBm
+    real ideal_pout_dbm, ideal_idc_ma;
+    eskdualbandpa_model #(
+        .RON_OHM(1e-3), .ISAT_MA(1e9), .FREQ_HZ('{1e9, 2e9}), .CSH_PF('{2.922, 2.922}), .DUTY('{0.5, 0.5}),
+        .THRESHOLD_DBM('{-20.0, -20.0}), .RDC_OHM('{1e-3, 1e-3}), .LOSS_DB('{0.0, 0.0}),
+        .ZRE_OHM('{'{10.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0}, '{10.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0}}),
+        .ZIM_OHM('{'{11.525, 1e6, 1e6, 1e6, 1e6, 1e6, 1e6, 1e6, 1e6, 1e6, 1e6, 1e6}, '{11.525, 1e6, 1e6, 1e6, 1e6, 1e6, 1e6, 1e6, 1e6, 1e6, 1e6, 1e6}})
+    ) ideal (.band(1'b0), .en(1'b1), .pin_dbm(0.0), .vddpa_v(1.0), .pout_dbm(ideal_pout_dbm), .idc_ma(ideal_idc_ma));
+
     initial begin
         real base_dbm, base_ma;
 
@@ -84,6 +94,10 @@ module eskdualbandpa_model_tb;
         // Hold the switch on
         check("idc with the switch always on, mA", on_idc_ma, 1.8 / 2.5 * 1e3, 1e-6);
         check("idc with a saturated switch always on, mA", saturated_idc_ma, 100.0, 1e-3);
+
+        // Compare with Sokal's ideal Class-E, which the twelve harmonics reach within 0.05 dB and 2%
+        check("Pout of the ideal Class-E stage, dBm", ideal_pout_dbm, 10.0 * $log10(0.5768 / 10.0 / 1e-3), 0.05);
+        check("drain efficiency of the ideal Class-E stage", 0.5768 / 10.0 / (ideal_idc_ma * 1e-3), 1.0, 0.02);
 
         if (failures != 0) $fatal(1, "eskdualbandpa_model_tb: %0d checks failed", failures);
         $display("eskdualbandpa_model_tb: every check passed");
