@@ -91,15 +91,26 @@ def network(folder):
     log = ngspice(deck("model_network.sp"), folder / "network", "network.sp")
     result = {}
     for band, (frequency, _, _) in BANDS.items():
-        table = np.loadtxt(folder / "network" / f"network_{band}.txt", skiprows=1, ndmin=2)
-        if table.shape != (HARMONICS, 4) or not np.allclose(table[:, 0], frequency * np.arange(1, HARMONICS + 1)):
-            raise BenchError(f"network_{band}.txt does not hold harmonics 1 to {HARMONICS} of {frequency:g} Hz")
-        z_re, z_im, load = table[:, 1], table[:, 2], table[:, 3]
-        # 1 A into the drain: power in is Re(Z) / 2, power out |v(load)|^2 / 2 R
-        loss_db = 10 * math.log10((z_re[0] / 2) / (load[0] ** 2 / (2 * LOAD_OHM)))
-        result[band] = {"z_re": z_re, "z_im": z_im, "loss_db": loss_db,
-                        "rdc_ohm": figures(log, (f"rdc_{band}_ohm",))[f"rdc_{band}_ohm"]}
+        result[band] = read_network(folder / "network" / f"network_{band}.txt", frequency)
+        result[band]["rdc_ohm"] = figures(log, (f"rdc_{band}_ohm",))[f"rdc_{band}_ohm"]
     return result
+
+
+def read_network(path, frequency):
+    """Drain impedance at each harmonic and the loss at the carrier from an AC record with 1 A into the drain."""
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}")
+    if table.shape != (HARMONICS, 4) or not np.allclose(table[:, 0], frequency * np.arange(1, HARMONICS + 1)):
+        raise BenchError(f"{path} does not hold harmonics 1 to {HARMONICS} of {frequency:g} Hz")
+    z_re, z_im, load = table[:, 1], table[:, 2], table[:, 3]
+    if z_re[0] <= 0 or load[0] <= 0:
+        raise BenchError(f"{path} gives no power into the network or the load at the carrier")
+
+    # Power in is Re(Z) / 2, power out |v(load)|^2 / 2 R
+    loss_db = 10 * math.log10((z_re[0] / 2) / (load[0] ** 2 / (2 * LOAD_OHM)))
+    return {"z_re": z_re, "z_im": z_im, "loss_db": loss_db}
 
 
 def drive(folder, band, level_dbm, vdd):
@@ -108,10 +119,18 @@ def drive(folder, band, level_dbm, vdd):
     run = folder / "driver" / f"{band}_{level_dbm:+.3f}"
     ngspice(deck("model_driver.sp", f".param fband={frequency} band_level={band_level * vdd} level_dbm={level_dbm}"),
             run, "driver.sp")
-    table = np.loadtxt(run / "driver.txt", skiprows=1, ndmin=2)
+    return g1_levels(run / "driver.txt", frequency, vdd)
+
+
+def g1_levels(path, frequency, vdd):
+    """g1's high and low levels and its duty cycle above vdd / 2 over the last cycles of a record."""
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}")
     period = 1 / frequency
     if table.shape[1] != 2 or table[-1, 0] < DRIVE_CYCLES * period * (1 - 1e-6):
-        raise BenchError(f"{run / 'driver.txt'} ends before {DRIVE_CYCLES} cycles")
+        raise BenchError(f"{path} ends before {DRIVE_CYCLES} cycles")
     grid = np.linspace(table[-1, 0] - JUDGED_CYCLES * period, table[-1, 0], JUDGED_CYCLES * 2000, endpoint=False)
     g1 = np.interp(grid, table[:, 0], table[:, 1])
     return {"high": g1.max(), "low": g1.min(), "duty": float(np.mean(g1 > vdd / 2))}

@@ -46,19 +46,19 @@ Every bench bonds each pad with 1 nH wires of Q = 30 (two for each supply, six f
 
 Apply vddpa before or together with vdd. The benches ramp vdd with vddpa already present, and vddpa ramping after vdd is not simulated. A supply detector in bias_buffer holds the driver off until vdd is high enough for g1 to rest low, and lets it go about 100 ns later, so the switch never conducts from vddpa while vdd ramps. Supply ramps of 100 ns and 10 us with vddpa already present are covered by the pa_sequence bench.
 
-With en high and a carrier at rfin, the input inverter drives pa_driver, which switches g1 (M1's gate) rail to rail. The stage reaches its full output about 10 ns after en rises, and the carrier stops about 10 ns after en falls. Drive the band pin before you enable the carrier, or allow the band switching time below: M3's and M4's gates are filtered so that their Cgd ripple stays off the 1.8 V logic, and they take about 0.6 us to settle.
+With en high and a carrier at rfin, the input inverter drives pa_driver, which switches g1 (M1's gate) rail to rail. The stage reaches its full output about 10 ns after en rises, and the carrier stops about 10 ns after en falls. Drive the band pin before you enable the carrier, or allow the band switching time below: M3's and M4's gates are filtered so that their Cgd ripple stays off the 1.8 V logic, and they take up to 0.76 us to settle.
 
-The switching times and idle currents come from the pa_switching bench at tt (`make datasheet`, run of 2026-12-23, worst corner in `build/datasheet/switching.csv`):
+The switching times and idle currents come from the pa_switching bench at every corner (`make datasheet`, run of 2026-12-23, also written to `build/datasheet/switching.csv`):
 
-| quantity | tt | worst corner |
+| quantity | tt | worst (corner) |
 |---|---|---|
-| enable, en rising to Pout within 1 dB | 10.5 ns | |
-| disable, en falling to the last peak above a tenth of the amplitude | 9.7 ns | |
-| band low to high, to 90% of M3's and M4's gate swing | 648 ns | |
-| band high to low, same | 607 ns | |
-| idle current from vdd, en low, no carrier | 0.336 mA | |
-| idle current from vddpa, en low, no carrier | 2.7 nA | |
-| current from vdd, en low, 0 dBm carrier at rfin | 0.191 mA | |
+| enable, en rising to Pout within 1 dB | 10.5 ns | 12.9 ns (ss_hot) |
+| disable, en falling to the last peak above a tenth of the amplitude | 9.7 ns | 13.2 ns (ss_cold) |
+| band low to high, to 90% of M3's and M4's gate swing | 648 ns | 760 ns (ss_hot) |
+| band high to low, same | 607 ns | 699 ns (ss_hot) |
+| idle current from vdd, en low, no carrier | 0.336 mA | 0.517 mA (ff_cold) |
+| idle current from vddpa, en low, no carrier | 2.7 nA | 13.6 nA (ss_hot) |
+| current from vdd, en low, 0 dBm carrier at rfin | 0.191 mA | 0.243 mA (ff_cold) |
 
 ## Results
 
