@@ -119,7 +119,7 @@ You need ngspice, Magic, netgen and Verilator 5, the sky130A PDK under `$PDK_ROO
 | `make sizing` | characterises the stack and reports the network and the whole circuit on the extracted core (`scripts/classe.py`, whose `--tune` searches the network) |
 | `make crossings` | runs the crossings and rewrites `doc/crossings.md` |
 
-`.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`.
+`.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`. On a clean clone with an empty HOME it took 488 s on 8 cores, of which `make test` took 483 s. It ends with SIGNOFF OPEN for eskdualbandpa (only zvs_900 and zvs_1800 open) and SIGNOFF PASS for pa_core. On the same clone `make sweep` and then `make datasheet` took 6.5 min and redrew the committed PNGs byte for byte.
 
 `signoff run signoff/eskdualbandpa.toml --release` (run of 2026-12-23) ends with the line below, because zvs_900 and zvs_1800 stand open and a release admits no open item unless its row carries an out_of_reach record:
 

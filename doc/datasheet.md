@@ -40,13 +40,13 @@ pa_core is drawn and extracted. The other blocks and the coils are schematic, an
 | input level | -3 to +3 dBm from 50 ohm, 0 dBm nominal |
 | load | 50 ohm through a 1 nH bondwire |
 
-Every bench bonds each pad with 1 nH wires of Q = 30 (two for each supply, six for ground) and takes the power figures over the last ten cycles of an 80 ns record.
+The whole-circuit benches bond each pad with 1 nH wires of Q = 30 (two for each supply, six for ground) and takes the power figures over the last ten cycles of an 80 ns record.
 
 ## Operation
 
 Apply vddpa before or together with vdd. The benches ramp vdd with vddpa already present, and vddpa ramping after vdd is not simulated. A supply detector in bias_buffer holds the driver off until vdd is high enough for g1 to rest low, and lets it go about 100 ns later, so the switch never conducts from vddpa while vdd ramps. Supply ramps of 100 ns and 10 us with vddpa already present are covered by the pa_sequence bench.
 
-With en high and a carrier at rfin, the input inverter drives pa_driver, which switches g1 (M1's gate) rail to rail. The stage reaches its full output about 10 ns after en rises, and the carrier stops about 10 ns after en falls. Drive the band pin before you enable the carrier, or allow the band switching time below: M3's and M4's gates are filtered so that their Cgd ripple stays off the 1.8 V logic, and they take up to 0.76 us to settle.
+With en high and a carrier at rfin, the input inverter drives pa_driver, which switches g1 (M1's gate) rail to rail. The stage reaches its full output 9 to 13 ns after en rises, and the carrier stops 8 to 13 ns after en falls. Drive the band pin before you enable the carrier, or allow the band switching time below: M3's and M4's gates are filtered so that their Cgd ripple stays off the 1.8 V logic, and they take up to 0.76 us to settle.
 
 The switching times and idle currents come from the pa_switching bench at every corner (`make datasheet`, run of 2026-12-23, also written to `build/datasheet/switching.csv`):
 
