@@ -195,11 +195,13 @@ def network_values():
 
 # Whole circuit
 
-def inline_includes(text):
+def inline_includes(text, dropped=()):
     """The text with every project include replaced by its file, since ngspice resolves nested
-    relative includes from its working folder, not from the including file."""
-    return re.sub(r"^\.include (\S+)$", lambda match: inline_includes((ROOT / match[1]).read_text()),
-                  text, flags=re.M)
+    relative includes from its working folder, not from the including file. Includes named in
+    dropped are removed instead."""
+    def replace(match):
+        return "" if match[1] in dropped else inline_includes((ROOT / match[1]).read_text(), dropped)
+    return re.sub(r"^\.include (\S+)$", replace, text, flags=re.M)
 
 
 def whole_circuit(corner, frequency, values, extra=""):

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import classe  # noqa: E402
 import pout  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,20 +32,10 @@ class BenchError(Exception):
     """A block simulation or the model failed."""
 
 
-def inline_includes(text):
-    """The text with project includes inlined and the leaf cells dropped, since the netlist holds those."""
-    def replace(match):
-        path = match[1]
-        if any(path == f"cells/{cell}.spice" for cell in LEAF_CELLS):
-            return ""
-        return inline_includes((ROOT / path).read_text())
-    return re.sub(r"^\.include (\S+)$", replace, text, flags=re.M)
-
-
 def deck(bench, params=""):
     """A bench deck with the corner's header and netlist, and params set just before its control block."""
     title, body = (ROOT / "benches" / bench).read_text().split("\n", 1)
-    body = inline_includes(body)
+    body = classe.inline_includes(body, tuple(f"cells/{cell}.spice" for cell in LEAF_CELLS))
     if params:
         body = body.replace(".control", f"{params}\n.control", 1)
     return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
