@@ -38,6 +38,7 @@ sizing: extract
 
 probes:
 	$(PYTHON) scripts/stress_probes.py
+	$(PYTHON) scripts/technique_top.py
 
 plots:
 	$(PYTHON) scripts/plot_waveforms.py

@@ -5,6 +5,7 @@
 .save v(xdut.drain)
 .save v(xdut.en_drv)
 .save v(xdut.g1)
+.save v(xdut.g1_driver)
 .save v(xdut.g3)
 .save v(xdut.g4)
 .save v(xdut.x)
@@ -61,7 +62,7 @@ let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.en_drv)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.g1)))
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.g1_driver)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
@@ -146,6 +147,10 @@ if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
 let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.g1)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.g1_driver)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
@@ -253,7 +258,7 @@ let probe = vecmax(abs({$run}.v(xdut.g1)-{$run}.v(xdut.xcore.mid)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs({$run}.v(xdut.g1)-{$run}.v(xdut.xdriver.n3)))
+let probe = vecmax(abs({$run}.v(xdut.g1_driver)-{$run}.v(xdut.xdriver.n3)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end

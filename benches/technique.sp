@@ -1,10 +1,10 @@
 eskdualbandpa with M3 held in either state, both bands
 
-* Each band runs twice, with pa_core's g3 held at the right level (vdd at 900 MHz, 0 at 1.8 GHz)
-* and at the other band's level. scripts/technique.py takes the drain-efficiency difference.
+* Each band runs twice, with M3 set by its own band pin in the right state (on at 900 MHz, off at
+* 1.8 GHz) and in the other band's state. scripts/technique.py takes the drain-efficiency difference.
 .param fband=900e6
 .param band_high=0 m3_on=1
-.param band_level={band_high*vdd} g3_level={m3_on*vdd}
+.param band_level={band_high*vdd} m3_band_level={(1-m3_on)*vdd}
 .param drive_stop=1 en_fall=1
 .include benches/technique_top.inc
 .include benches/pa_common.inc

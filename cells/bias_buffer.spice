@@ -51,8 +51,13 @@ xen1_nc en_stack2 supply_ok vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0
 * Keep en_drv's edges near 1 ns
 * A fast en_drv edge lets x rise while the NAND's hold pfet has let go and its stack node still sits at
 * vdd, which kicks n1 in pa_driver about 0.08 V above vdd. Over a slower edge the stack node drains first.
-xen2_p en_drv en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 120 fF of gates
-xen2_n en_drv en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen2_p en_drv en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; the bypass and 120 fF of gates
+xen2_n en_drv en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Bypass en_drv to vdd
+* xp1b's gate-drain capacitance in pa_driver kicks en_drv with every edge of n1. The bypass holds the
+* kick to a few millivolts, where the pull-up alone let en_drv rise about 70 mV above vdd.
+xen_drv_c en_drv vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF
 
 * Filter and buffer the band select
 xband_r band band_filt vss sky130_fd_pr__res_high_po w=0.35 l=48 ; about 50 kohm
