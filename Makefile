@@ -68,6 +68,10 @@ layout-png: layout
 clean:
 	rm -rf build spec
 
-.PHONY: crossings
+.PHONY: crossings wires
 crossings: extract
 	$(PYTHON) scripts/crossings.py
+
+# Run the whole circuit at ss_hot with pa_core's strap resistances, outside CI
+wires: extract
+	$(PYTHON) scripts/wires.py

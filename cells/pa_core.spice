@@ -25,24 +25,24 @@ xccg4 cg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * Switched shunt capacitor
 xrg3 g3 gate3 vss sky130_fd_pr__res_high_po w=0.35 l=11 ; about 10 kohm, keeps the Cgd ripple on the gate off the 1.8 V driver
-xc3a drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7 ; 9 x 0.28 pF, centres the extracted shunt ratio over the corners, since the drain wiring adds about 0.4 pF
-xc3b drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
-xc3c drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
-xc3d drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
-xc3e drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
-xc3f drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
-xc3g drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
-xc3h drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
-xc3i drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
-xm3a n3 gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=260 nf=52 ad=37.7 as=39.15 pd=275.08 ps=285.66 ; the 5 um finger of M2, Ron about 2.7 ohm in series with C3
-xm3b n3 gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=260 nf=52 ad=37.7 as=39.15 pd=275.08 ps=285.66
-xm3c n3 gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=260 nf=52 ad=37.7 as=39.15 pd=275.08 ps=285.66
-xm3d n3 gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=260 nf=52 ad=37.7 as=39.15 pd=275.08 ps=285.66
-xm3e n3 gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=260 nf=52 ad=37.7 as=39.15 pd=275.08 ps=285.66
-xm3f n3 gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=260 nf=52 ad=37.7 as=39.15 pd=275.08 ps=285.66
+xc3a drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945 ; 9 x 0.28 pF, centres the extracted shunt ratio over the corners, since the drain wiring adds about 0.4 pF
+xc3b drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
+xc3c drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
+xc3d drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
+xc3e drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
+xc3f drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
+xc3g drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
+xc3h drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
+xc3i drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
+xc3j drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
+xm3a n3 gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=260 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12 ; the 5 um finger of M2, Ron about 2.7 ohm in series with C3
+xm3b n3 gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=260 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12
+xm3c n3 gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=260 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12
+xm3d n3 gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=260 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12
+xm3e n3 gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=260 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12
+xm3f n3 gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=260 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12
 xr3 vb3 n3 vss sky130_fd_pr__res_high_po w=0.35 l=54 ; about 50 kohm junction bias, RC well above the carrier period
-xcg3a gate3 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 3 x 2 pF gate bypass against Cgd injection
-xcg3b gate3 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcg3c gate3 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcg3a gate3 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=30 ; 3 x 2 pF gate bypass against Cgd injection
+xcg3b gate3 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=30
 
 .ends pa_core

@@ -164,11 +164,11 @@ def mim_side(capacitance, units):
 CORE = {"netlist": ROOT / "cells" / "pa_core.spice"}
 
 
-def cells_text(values):
+def cells_text(values, core=None):
     """bias_buffer, pa_driver, pa_core, c2_switch and output_network with the candidate's values."""
     text = ""
     for cell in ("bias_buffer", "pa_driver", "pa_core", "c2_switch", "output_network"):
-        path = CORE["netlist"] if cell == "pa_core" else ROOT / "cells" / f"{cell}.spice"
+        path = (core or CORE["netlist"]) if cell == "pa_core" else ROOT / "cells" / f"{cell}.spice"
         body = path.read_text()
         if cell == "output_network":
             line = (f".param lchoke={values['lchoke']:.4g} lseries={values['l2']:.4g} "
@@ -204,14 +204,14 @@ def inline_includes(text, dropped=()):
     return re.sub(r"^\.include (\S+)$", replace, text, flags=re.M)
 
 
-def whole_circuit(corner, frequency, values, extra=""):
+def whole_circuit(corner, frequency, values, extra="", core=None):
     """Run pa_900 or pa_1800 with the candidate's cells."""
     deck = (ROOT / "benches" / f"{BENCH[frequency]}.sp").read_text()
     title, body = deck.split("\n", 1)
     body = inline_includes(body)
     with tempfile.TemporaryDirectory() as folder:
         body = body.replace(".endc", extra + "\n.endc", 1)
-        Path(folder, "cells.spice").write_text(cells_text(values))
+        Path(folder, "cells.spice").write_text(cells_text(values, core))
         log = ngspice(title + "\n" + header(corner) + ".include cells.spice\n" + body, folder)
         columns = pout.read_record(str(Path(folder) / "waves.txt"))
         power, supply, front, von = pout.measure(columns, frequency, RECORD_NS, LOAD, 10)
