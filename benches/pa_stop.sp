@@ -30,69 +30,56 @@ rsource source source_50 50
 set num_threads=1
 let step = 1/(200*1.8e9)
 
-* Stop the drive at eight phases of a cycle, one a slot
-echo "pa_stop: drive stops at eight phases"
-tran $&step 240n
-let period = 1/1.8e9
-let slot = 30e-9
-let hold = 20e-9
-let stops = 8
-let vdg_m2 = v(xdut.drain) - v(xdut.xcore.cg)
-let vdg_m3 = v(xdut.xcore.n3) - v(xdut.xcore.gate3)
-let vdg_m4 = v(xdut.xswitch.n4) - v(xdut.xswitch.gate4)
-let vdg_m23 = (vdg_m2 + vdg_m3 + abs(vdg_m2 - vdg_m3))/2
-let vdg = (vdg_m23 + vdg_m4 + abs(vdg_m23 - vdg_m4))/2
-let stop_worst_vdg_v = 0
-let stop_worst_phase = 0
-let k = 0
-while k lt stops
-  let phase = k/stops
-  let start = k*slot + hold + phase*period
-  let window = (time ge start) * (time lt (k + 1)*slot)
-  let peak = vecmax(window*vdg)
-  echo "pa_stop: stop at phase $&phase, drain-gate peak $&peak V"
-  if peak gt stop_worst_vdg_v
-    let stop_worst_vdg_v = peak
-    let stop_worst_phase = phase
+* Scan eight phases of a cycle, one a slot
+foreach sweep 1 2
+  if $sweep eq 1
+    echo "pa_stop: drive stops at eight phases"
+    set figure = stop
+    set event = "stop at"
+    tran $&step 240n
+    set stress_runs = ( $curplot )
+    let slot = 30e-9
+  else
+    echo "pa_stop: en falls at eight phases"
+    set figure = fall
+    set event = "en falls at"
+    alterparam sweep=2
+    alterparam slot=38n
+    alterparam hold=20n
+    reset
+    tran $&step 304n
+    set stress_runs = ( $stress_runs $curplot )
+    let slot = 38e-9
   end
-  let k = k + 1
-end
-print stop_worst_vdg_v stop_worst_phase
-set stress_runs = ( $curplot )
+  let period = 1/1.8e9
+  let hold = 20e-9
+  let phases = 8
 
-* Pull en low at eight phases of a cycle with the carrier on, one a slot
-echo "pa_stop: en falls at eight phases"
-alterparam sweep=2
-alterparam slot=38n
-alterparam hold=20n
-reset
-tran $&step 304n
-let period = 1/1.8e9
-let slot = 38e-9
-let hold = 20e-9
-let falls = 8
-let vdg_m2 = v(xdut.drain) - v(xdut.xcore.cg)
-let vdg_m3 = v(xdut.xcore.n3) - v(xdut.xcore.gate3)
-let vdg_m4 = v(xdut.xswitch.n4) - v(xdut.xswitch.gate4)
-let vdg_m23 = (vdg_m2 + vdg_m3 + abs(vdg_m2 - vdg_m3))/2
-let vdg = (vdg_m23 + vdg_m4 + abs(vdg_m23 - vdg_m4))/2
-let fall_worst_vdg_v = 0
-let fall_worst_phase = 0
-let k = 0
-while k lt falls
-  let phase = k/falls
-  let start = k*slot + hold + phase*period
-  let window = (time ge start) * (time lt (k + 1)*slot)
-  let peak = vecmax(window*vdg)
-  echo "pa_stop: en falls at phase $&phase, drain-gate peak $&peak V"
-  if peak gt fall_worst_vdg_v
-    let fall_worst_vdg_v = peak
-    let fall_worst_phase = phase
+  * Take the worst drain-gate peak of M2, M3 and M4
+  let vdg_m2 = v(xdut.drain) - v(xdut.xcore.cg)
+  let vdg_m3 = v(xdut.xcore.n3) - v(xdut.xcore.gate3)
+  let vdg_m4 = v(xdut.xswitch.n4) - v(xdut.xswitch.gate4)
+  let vdg_m23 = (vdg_m2 + vdg_m3 + abs(vdg_m2 - vdg_m3))/2
+  let vdg = (vdg_m23 + vdg_m4 + abs(vdg_m23 - vdg_m4))/2
+  let worst_vdg_v = 0
+  let worst_phase = 0
+  let k = 0
+  while k lt phases
+    let phase = k/phases
+    let start = k*slot + hold + phase*period
+    let window = (time ge start) * (time lt (k + 1)*slot)
+    let peak = vecmax(window*vdg)
+    echo "pa_stop: $event phase $&phase, drain-gate peak $&peak V"
+    if peak gt worst_vdg_v
+      let worst_vdg_v = peak
+      let worst_phase = phase
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  let {$figure}_worst_vdg_v = worst_vdg_v
+  let {$figure}_worst_phase = worst_phase
+  print {$figure}_worst_vdg_v {$figure}_worst_phase
 end
-print fall_worst_vdg_v fall_worst_phase
-set stress_runs = ( $stress_runs $curplot )
 .endc
 
 .include benches/stress_probes.inc
