@@ -24,36 +24,29 @@ rsource source source_50 50
 .control
 set num_threads=1
 
-* Run 900 MHz at -3 dBm
-echo "pa_drive_range: 900 MHz, -3 dBm"
-let step = 1/(200*900e6)
-tran $&step 80n
-let omega = 6.2832*900e6
-let start = 80e-9 - 10/900e6
-let in_phase = v(rfout)*cos(omega*time)
-let quadrature = v(rfout)*sin(omega*time)
-meas tran cosine_vs integ in_phase from=$&start to=80n
-meas tran sine_vs integ quadrature from=$&start to=80n
-let amplitude = 2*sqrt(cosine_vs^2 + sine_vs^2)/(80e-9 - start)
-let pout_900_low_dbm = 10*log10(amplitude^2/(2*50)/1e-3)
-print pout_900_low_dbm
+* Run both bands at -3 dBm
+foreach band 900 1800
+  set frequency = {$band}e6
+  if $band eq 1800
+    alterparam fband=1.8e9
+    alterparam band_high=1
+    reset
+  end
+  echo "pa_drive_range: $band MHz, -3 dBm"
+  let step = 1/(200*$frequency)
+  tran $&step 80n
 
-* Run 1.8 GHz at -3 dBm
-echo "pa_drive_range: 1.8 GHz, -3 dBm"
-alterparam fband=1.8e9
-alterparam band_high=1
-reset
-let step = 1/(200*1.8e9)
-tran $&step 80n
-let omega = 6.2832*1.8e9
-let start = 80e-9 - 10/1.8e9
-let in_phase = v(rfout)*cos(omega*time)
-let quadrature = v(rfout)*sin(omega*time)
-meas tran cosine_vs integ in_phase from=$&start to=80n
-meas tran sine_vs integ quadrature from=$&start to=80n
-let amplitude = 2*sqrt(cosine_vs^2 + sine_vs^2)/(80e-9 - start)
-let pout_1800_low_dbm = 10*log10(amplitude^2/(2*50)/1e-3)
-print pout_1800_low_dbm
+  * Take Pout from the fundamental over the last ten cycles
+  let omega = 6.2832*$frequency
+  let start = 80e-9 - 10/$frequency
+  let in_phase = v(rfout)*cos(omega*time)
+  let quadrature = v(rfout)*sin(omega*time)
+  meas tran cosine_vs integ in_phase from=$&start to=80n
+  meas tran sine_vs integ quadrature from=$&start to=80n
+  let amplitude = 2*sqrt(cosine_vs^2 + sine_vs^2)/(80e-9 - start)
+  let pout_{$band}_low_dbm = 10*log10(amplitude^2/(2*50)/1e-3)
+  print pout_{$band}_low_dbm
+end
 
 * Run 900 MHz at +3 dBm
 echo "pa_drive_range: 900 MHz, +3 dBm"
@@ -66,7 +59,7 @@ tran $&step 80n
 set stress_runs = ( $curplot )
 
 * Run 1.8 GHz at +3 dBm
-echo "pa_drive_range: 1.8 GHz, +3 dBm"
+echo "pa_drive_range: 1800 MHz, +3 dBm"
 alterparam fband=1.8e9
 alterparam band_high=1
 reset
