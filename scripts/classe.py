@@ -67,7 +67,6 @@ def ngspice(deck, folder, name="deck.sp"):
 
 
 def header(corner):
-    """The kit's models for a corner, loaded file by file."""
     process, temp, vdd, rescap = CORNERS[corner]
     level = {"typical": "nom"}.get(rescap, rescap)
     lines = [f"* classe {corner}",
@@ -85,7 +84,7 @@ def header(corner):
 # Stack characterisation
 
 def characterise(corner):
-    """Ron and charge per um of the M1/M2 stack and of an off g5v0d10v5."""
+    """Ron times width (ohm um) and charge per um of width of the M1/M2 stack and of an off g5v0d10v5."""
     body = (ROOT / "scripts" / "stack_char.sp").read_text().split("\n", 1)[1]
     with tempfile.TemporaryDirectory() as folder:
         log = ngspice(header(corner) + body, folder)
@@ -118,12 +117,11 @@ def optimum_resistance(c_shunt, frequency, q, choke):
 # Linear model of the load network
 
 def coil(inductance, frequency, band):
-    """A coil whose Q of 10 is set at its band's carrier."""
+    """The series resistance gives Q = 10 at the band's carrier and stays fixed at other frequencies."""
     return 1j * omega(frequency) * inductance + omega(band) * inductance / COIL_Q
 
 
 def drain_model(values, frequency, band):
-    """Impedance at the drain of the choke, L2, C2, Ls, Lp, the bondwire and Csw with M4 as R or C."""
     load = LOAD + 1j * omega(frequency) * BONDWIRE_L + omega(band) * BONDWIRE_L / BONDWIRE_Q
     port = 1 / (1 / load + 1 / coil(values["lp"], frequency, band))
     switch = 1 / (1j * omega(frequency) * values["csw"])
@@ -136,7 +134,6 @@ def drain_model(values, frequency, band):
 
 
 def solve_network(targets, l2, choke):
-    """C2, Ls, Lp and Csw that present the target impedance at the drain in each band."""
     def values_of(logs):
         return dict(zip(("c2", "ls", "lp", "csw"), np.exp(logs)), lchoke=choke, l2=l2)
 
@@ -165,7 +162,6 @@ CORE = {"netlist": ROOT / "cells" / "pa_core.spice"}
 
 
 def cells_text(values):
-    """bias_buffer, pa_driver, pa_core, c2_switch and output_network with the candidate's values."""
     text = ""
     for cell in ("bias_buffer", "pa_driver", "pa_core", "c2_switch", "output_network"):
         path = CORE["netlist"] if cell == "pa_core" else ROOT / "cells" / f"{cell}.spice"
@@ -182,7 +178,6 @@ def cells_text(values):
 
 
 def network_values():
-    """The network as the cells hold it."""
     network = (ROOT / "cells" / "output_network.spice").read_text()
     found = dict(re.findall(r"(\w+)=(\S+)", re.search(r"^\.param lchoke=.*$", network, re.M)[0]))
     number = {name: float(found[name].replace("n", "e-9")) for name in ("lchoke", "lseries", "lmatch", "lport")}
@@ -196,16 +191,16 @@ def network_values():
 # Whole circuit
 
 def inline_includes(text, dropped=()):
-    """The text with every project include replaced by its file, since ngspice resolves nested
-    relative includes from its working folder, not from the including file. Includes named in
-    dropped are removed instead."""
+    """Replace every project include by its file, or drop it if it is named in dropped.
+
+    ngspice resolves a nested relative include from its working folder, not from the including file.
+    """
     def replace(match):
         return "" if match[1] in dropped else inline_includes((ROOT / match[1]).read_text(), dropped)
     return re.sub(r"^\.include (\S+)$", replace, text, flags=re.M)
 
 
 def whole_circuit(corner, frequency, values, extra=""):
-    """Run pa_900 or pa_1800 with the candidate's cells."""
     deck = (ROOT / "benches" / f"{BENCH[frequency]}.sp").read_text()
     title, body = deck.split("\n", 1)
     body = inline_includes(body)
@@ -239,7 +234,6 @@ def score(figures):
 
 
 def search(values, steps, workers):
-    """Pattern search on log element values: each round tries every element up and down in parallel."""
     pool = ThreadPoolExecutor(workers)
 
     def evaluate(candidates):
@@ -269,7 +263,6 @@ def search(values, steps, workers):
 # Report
 
 def drain_impedance(values, corner="tt", harmonics=(1, 2, 3)):
-    """AC impedance at the drain of output_network and c2_switch with the bondwire and 50 ohm."""
     result = {}
     for band in (LOW, HIGH):
         lines = [header(corner), ".include cells.spice", f".param fband={band}",
@@ -292,7 +285,6 @@ def drain_impedance(values, corner="tt", harmonics=(1, 2, 3)):
 
 
 def sizing(tt, slow):
-    """The stack, C3 and the lossless starting point."""
     print(f"  Ron x W stack {tt['ron_stack']:.0f} (tt) {slow['ron_stack']:.0f} (ss_hot) ohm um")
     swing = CLASS_E_PEAK * CORNERS["tt"][2]
     stack = per_um(tt, "stack", swing)
@@ -320,7 +312,6 @@ def sizing(tt, slow):
 
 
 def report(values):
-    """The network's impedances and the whole circuit at tt and ff_cold."""
     print("classe: network: " + ", ".join(
         f"{name} {values[name] * SCALES[name][0]:.2f} {SCALES[name][1]}" for name in NAMES))
     impedance = drain_impedance(values)

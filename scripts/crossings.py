@@ -107,7 +107,6 @@ class Job:
                 self.failures.append(f"row {row['name']} has no value in values.csv")
 
     def figures(self):
-        """Every 'name = number' line of the deck and its post script, at the job's own corner."""
         found = {}
         folder = self.out / "spec" / self.bench / self.corner
         for log in ("run.log", "post.log"):

@@ -56,7 +56,6 @@ def shown(path):
 
 
 def read_sweep(folder, kind):
-    """Return {(corner, band): rows of (x, pout_dbm, idc_ma)} from one model sweep file."""
     name, axis = SWEEPS[kind]
     path = folder / name
     if not path.is_file():
@@ -86,14 +85,12 @@ def read_sweep(folder, kind):
 
 
 def efficiency(pout_dbm, vddpa_v, idc_ma):
-    """Drain efficiency in percent from Pout and the vddpa supply."""
     if np.any(idc_ma <= 0):
         raise DatasheetError("the model sweep holds a supply current that is not positive")
     return 100 * 10 ** (pout_dbm / 10) / 1000 / (vddpa_v * idc_ma / 1000)
 
 
 def simulate(bench, name, values, label, runs):
-    """Run one --at sweep at tt through signoff; return {value: run folder}."""
     out = runs / label
     log = runs / f"{label}.log"
     swept = ",".join(values)
@@ -123,7 +120,6 @@ def simulate(bench, name, values, label, runs):
 
 
 def read_figures(path):
-    """Return pout_dbm and drain_eff_pct as printed by scripts/pout.py."""
     if not path.is_file():
         raise DatasheetError(f"no post log {shown(path)}")
     figures = {}
@@ -142,7 +138,6 @@ def read_figures(path):
 
 
 def check_carrier(folder, frequency):
-    """Fail unless v(rfout) in the run's record is at the given carrier."""
     try:
         columns = pout.read_record(str(folder / "waves.txt"))
     except pout.RecordError as error:
@@ -163,7 +158,6 @@ def check_carrier(folder, frequency):
 
 
 def post_command(bench, frequency):
-    """The bench's post line from the configuration, with --freq set to the carrier."""
     with open(ROOT / CONFIG, "rb") as handle:
         config = tomllib.load(handle)
     entries = [entry for entry in config.get("bench", []) if entry.get("name") == bench]
@@ -177,7 +171,6 @@ def post_command(bench, frequency):
 
 
 def analyse(bench, folder, frequency):
-    """Run the bench's post script on a record at its own carrier; return its figures."""
     log = folder / "datasheet_post.log"
     command = post_command(bench, frequency)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
@@ -230,7 +223,6 @@ SWITCHING = ("idle_vdd_ma", "idle_vddpa_ma", "disabled_vdd_ma", "enable_ns", "di
 
 
 def switching(runs):
-    """Idle currents and switching times of pa_switching at every corner, written to switching.csv."""
     out = runs / "switching"
     log = runs / "switching.log"
     say(f"simulate pa_switching at {', '.join(CORNERS)} (log {shown(log)})")

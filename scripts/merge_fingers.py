@@ -27,7 +27,6 @@ def fmt(value):
 
 
 def logical_lines(text):
-    """Yield (line number, line) with '+' continuations joined."""
     pending = None
     for index, raw in enumerate(text.splitlines(), start=1):
         line = raw.rstrip()
@@ -44,7 +43,6 @@ def logical_lines(text):
 
 
 def split_instance(line, line_number):
-    """Split an X line into name, nets, model and an ordered parameter dict."""
     tokens = line.split()
     positional = []
     params = OrderedDict()
@@ -73,7 +71,6 @@ def check_two_terminal(line, line_number):
 
 
 def merge(text):
-    """Return the merged text and, per model, the devices read and instances written."""
     out = []
     groups = OrderedDict()
     for line_number, line in logical_lines(text):

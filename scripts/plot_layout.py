@@ -14,7 +14,7 @@ LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 
 
 def tag_png(path, text):
-    """Insert a tEXt comment after the PNG header chunk."""
+    """Insert a tEXt comment after the IHDR chunk, which ends 33 bytes into the file."""
     with open(path, "rb") as handle:
         data = handle.read()
     body = b"Comment\0" + text.encode("latin-1")

@@ -16,7 +16,6 @@ SOURCE = "extracted pa_core"
 
 
 def run(bench):
-    """Run the bench at tt and return its waves as {column: array}."""
     folder = f"build/plots/{bench}"
     # A missed row (zvs_*) makes signoff exit 1, so the plot needs only the record, which --out empties first
     subprocess.run(["signoff", "sim", "signoff/eskdualbandpa.toml", bench, "--corner", "tt", "--samples", "0",

@@ -31,7 +31,6 @@ class RecordError(Exception):
 
 
 def read_waves(path):
-    """Read an ngspice wrdata file with a header line; return {name: array}."""
     if not os.path.isfile(path):
         raise RecordError(f"no waves file at {path}")
     with open(path) as handle:
@@ -60,7 +59,6 @@ def read_waves(path):
 
 
 def pick_columns(waves, path):
-    """Return the needed columns by header name, failing on any that is missing."""
     picked = {}
     for key, choices in COLUMNS.items():
         found = [name for name in choices if name in waves]
@@ -71,7 +69,6 @@ def pick_columns(waves, path):
 
 
 def read_record(path):
-    """The needed columns of a waves file, with its time column."""
     waves = read_waves(path)
     columns = pick_columns(waves, path)
     columns["time"] = waves["time"]
@@ -79,26 +76,24 @@ def read_record(path):
 
 
 def resample(time, values, start, period, cycles):
-    """Values on a uniform grid of POINTS_PER_CYCLE points a cycle from start."""
     steps = np.arange(cycles * POINTS_PER_CYCLE)
     grid = start + steps * (period / POINTS_PER_CYCLE)
     return np.interp(grid, time, values)
 
 
 def fundamental(samples, cycles):
-    """Amplitude of the component at the carrier of uniformly sampled whole cycles."""
+    """Peak amplitude at the carrier. The samples must span whole cycles on a uniform grid."""
     phase = 2 * np.pi * cycles * np.arange(len(samples)) / len(samples)
     return 2 * abs(np.sum(samples * np.exp(-1j * phase))) / len(samples)
 
 
 def output_power(time, rfout, start, period, cycles, load):
-    """Power of the fundamental of v(rfout) into the load over the window from start."""
     amplitude = fundamental(resample(time, rfout, start, period, cycles), cycles)
     return amplitude ** 2 / (2 * load)
 
 
 def dc_power(time, voltage, current, start, period, cycles):
-    """Power a source delivers, averaged over the window (its current flows into +)."""
+    """Power delivered by a source whose current is recorded flowing into its + terminal, as ngspice gives it."""
     product = resample(time, voltage * current, start, period, cycles)
     return -float(np.mean(product))
 
@@ -167,7 +162,6 @@ def measure(columns, freq, tstop, load, cycles):
 
 
 def waves_path(given):
-    """The file to read: --file, else $SIGNOFF_DIR/waves.txt, else ./waves.txt."""
     if given:
         return given
     folder = os.environ.get("SIGNOFF_DIR")

@@ -16,7 +16,6 @@ HIGH_VOLTAGE = ("sky130_fd_pr__nfet_g5v0d10v5",)
 
 
 def read_subcircuits(folder):
-    """{name: (ports, [(instance, nodes, master)])} of every .subckt in the folder's .spice files."""
     found = {}
     for path in sorted(Path(folder).glob("*.spice")):
         text = re.sub(r"\n\+", " ", path.read_text())
@@ -37,7 +36,6 @@ def read_subcircuits(folder):
 
 
 def flatten(subcircuits, name, nets, path):
-    """Yield (master, [flattened node names]) for every kit device below the instance."""
     ports, instances = subcircuits[name]
     for instance, nodes, master in instances:
         mapped = [nets.get(node, f"{path}.{node}") if node != "0" else "0" for node in nodes]
@@ -48,7 +46,10 @@ def flatten(subcircuits, name, nets, path):
 
 
 def probes(subcircuits):
-    """Node pairs to bound: drain-gate of each g5v0d10v5, every terminal pair of each 1.8 V device."""
+    """Drain-gate pairs of each g5v0d10v5 and every terminal pair of each 1.8 V device.
+
+    Nodes are in SPICE order (d, g, s, b).
+    """
     top_ports = subcircuits[TOP][0]
     nets = {port: BENCH_NETS[port] for port in top_ports}
     high, low = set(), set()

@@ -13,7 +13,6 @@ BANDS = {"900": 0.9e9, "1800": 1.8e9}
 
 
 def efficiency(path, freq, tstop, cycles):
-    """Drain efficiency in percent of one record."""
     power, supply, _, _ = pout.measure(pout.read_record(path), freq, tstop, 50.0, cycles)
     return 100 * power / supply
 

@@ -20,7 +20,6 @@ def subcircuit(text, name):
 
 
 def g3_driver(buffer):
-    """bias_buffer's path from the band pin to g3, as a subcircuit of its own."""
     lines = {line.split()[0]: line.split(";")[0].rstrip() for line in buffer.split("\n")
              if line.split() and line.split()[0] in G3_PATH}
     missing = [name for name in G3_PATH if name not in lines]
@@ -31,7 +30,6 @@ def g3_driver(buffer):
 
 
 def top(text):
-    """The top level with pa_core's g3 taken from the bench's own driver."""
     core = re.search(r"^(xcore \S+ \S+ )g3( .*pa_core)$", text, re.M)
     if not core:
         raise SystemExit("technique_top: the top level has no pa_core instance with g3 as its third pin")
