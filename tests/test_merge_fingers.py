@@ -33,7 +33,6 @@ Cw1 g b 2e-16
 
 
 def run(tmp_path, text):
-    """Run the script on text and return the process and the merged lines."""
     source = tmp_path / "cell.spice"
     target = tmp_path / "cell_merged.spice"
     source.write_text(text)

@@ -16,7 +16,6 @@ NAMES = ["time", "v(rfout)", "v(vddpa)", "i(vvddpa)", "v(vdd)", "i(vvdd)", "v(xd
 
 
 def steps(freq, cycles, seed=1):
-    """Time points over whole cycles with random steps of 0.5 to 1.5 of T/200."""
     period = 1 / freq
     generator = np.random.default_rng(seed)
     sizes = generator.uniform(0.5, 1.5, size=int(cycles * 200 * 1.2)) * period / 200
@@ -35,15 +34,16 @@ def write_waves(path, columns, names=NAMES):
 
 
 def switching(phase, sign=1.0):
-    """g1 rising at -30 degrees and falling at 150 (sign -1 swaps the edges), and a drain of
-    2 + 2 sin, which is 1 V at -30 degrees and 3 V at 150 degrees against its 4 V peak."""
+    """g1 rises at -30 degrees and falls at 150 (sign -1 swaps the edges).
+
+    The drain, 2 + 2 sin, is then 1 V at the rising edge and 3 V at the falling one against its 4 V peak.
+    """
     gate = 0.9 + sign * 0.9 * np.tanh(20 * np.sin(phase + np.pi / 6))
     drain = 2 + 2 * np.sin(phase)
     return gate, drain
 
 
 def record(path, freq, cycles=30, amplitude=2.0, ipa=-0.05, idd=-0.01, names=NAMES, edge=1.0):
-    """A settled record: sine with a harmonic and a DC offset, constant supplies."""
     time = steps(freq, cycles)
     phase = 2 * np.pi * freq * time
     rfout = 0.3 + amplitude * np.sin(phase + 0.4) + 0.5 * np.sin(2 * phase)
@@ -54,14 +54,12 @@ def record(path, freq, cycles=30, amplitude=2.0, ipa=-0.05, idd=-0.01, names=NAM
 
 
 def run(path, freq, tstop, *extra):
-    """Run the script on a file; return the finished process."""
     command = [sys.executable, str(SCRIPT), "--freq", str(freq), "--tstop", str(tstop),
                "--file", str(path), *extra]
     return subprocess.run(command, capture_output=True, text=True)
 
 
 def figures(result):
-    """The lines 'name = number' of the script's output, as a dict."""
     found = {}
     for line in result.stdout.splitlines():
         name, equals, value = line.partition(" = ")
