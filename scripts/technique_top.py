@@ -51,8 +51,9 @@ def main():
     lines = ["* Top level of the technique bench, written by scripts/technique_top.py from cells/eskdualbandpa.spice",
              "* and bias_buffer. pa_core's g3 comes from its own band pin, m3_band, and the rest is the top level.",
              "", g3_driver(buffer), "", top(whole), ""]
-    Path(arguments.output).write_text("\n".join(lines))
-    print(f"technique_top: wrote {Path(arguments.output).relative_to(ROOT)}")
+    output = Path(arguments.output).resolve()
+    output.write_text("\n".join(lines))
+    print(f"technique_top: wrote {output.relative_to(ROOT) if output.is_relative_to(ROOT) else output}")
     return 0
 
 
