@@ -2,32 +2,34 @@
 .subckt bias_buffer rfin band en x g3 g4 en_drv vb3 vb4 vdd vss
 
 * Couple the input
-xcouple in rfin sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF, twenty times the input gate load
+xcouple in rfin sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Self-bias the input inverter
 * The inverter stays biased while disabled, so the input node rests near mid-supply under a live
 * carrier. Parking x at vdd would lift the input node to vdd through the feedback resistor.
-xfeedback x in vss sky130_fd_pr__res_high_po w=0.35 l=20 ; about 21 kohm, loop crossover near 70 MHz
-xin_p x in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; trip point near half supply
-xin_n x in tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; rail-to-rail x at 1.8 GHz, 0.4 mA idle at tt
-xfoot tail vdd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; always on, keeps the 1:3 stack that the NAND in pa_driver copies
+* The foot is always on. It gives the inverter the 1:3 nfet stack that the NAND in pa_driver copies.
+xfeedback x in vss sky130_fd_pr__res_high_po w=0.35 l=20
+xin_p x in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xin_n x in tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xfoot tail vdd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * Offset the rest level of x
-* The bleed feeds the input node from vdd, so with no signal x rests about 60 mV below the trip point
-* of the input inverter. The offset is a resistor ratio and holds at ss_cold, where ratioed gates barely move.
-xbleed vdd in vss sky130_fd_pr__res_high_po w=0.35 l=300 ; about 300 kohm, 14 times the feedback resistor
+* The bleed, 14 times the feedback resistor, feeds the input node from vdd, so with no signal x rests
+* about 60 mV below the trip point of the input inverter. The offset is a resistor ratio and holds at
+* ss_cold, where ratioed gates barely move.
+xbleed vdd in vss sky130_fd_pr__res_high_po w=0.35 l=300
 
 * Detect the supply
 * Below about Vtn + |Vtp| the offset of x no longer holds and the driver chain can rest with g1 high.
 * The detector conducts only above that same sum: the two diodes share vdd, so det stays at vss
 * through R2 until both conduct. It trips 0.12 to 0.3 V above the level where the offset takes hold,
-* and below 1.6 V at every corner.
+* and below 1.6 V at every corner. The inverter on det is skewed to trip near a third of vdd.
 xpg_p sense_p sense_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xpg_r1 sense_p sense_n vss sky130_fd_pr__res_high_po w=0.35 l=100 ; about 100 kohm, holds the branch near 4 uA at 1.89 V
+xpg_r1 sense_p sense_n vss sky130_fd_pr__res_high_po w=0.35 l=100
 xpg_n sense_n sense_n vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xpg_m det sense_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; mirror gain of 4 into R2
-xpg_r2 det vss vss sky130_fd_pr__res_high_po w=0.35 l=2000 ; about 2 Mohm
-xdet_p det_b det vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; trip near a third of vdd
+xpg_m det sense_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpg_r2 det vss vss sky130_fd_pr__res_high_po w=0.35 l=2000
+xdet_p det_b det vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdet_n det_b det vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xraw_p supply_raw det_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xraw_n supply_raw det_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,42 +38,45 @@ xraw_n supply_raw det_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 
 * During a fast supply ramp the input node lags the self-bias point and lifts x above its rest level,
 * so the enable waits about 100 ns for the ramp to end and the input inverter to settle. The gate
 * below also takes supply_raw undelayed, so a falling supply disables the driver at once.
-xok_r supply_raw supply_ok vss sky130_fd_pr__res_high_po w=0.35 l=144 ; about 150 kohm
-xok_c supply_ok vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF
+xok_r supply_raw supply_ok vss sky130_fd_pr__res_high_po w=0.35 l=144
+xok_c supply_ok vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Filter the enable and gate it with the supply flags
-xen_r en en_filt vss sky130_fd_pr__res_high_po w=0.35 l=48 ; about 50 kohm
-xen_c en_filt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pF, 10 ns against ground bounce
+* The 10 ns filters on en and band keep ground bounce off the static pins.
+xen_r en en_filt vss sky130_fd_pr__res_high_po w=0.35 l=48
+xen_c en_filt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xen1_pa en_b en_filt vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xen1_pb en_b supply_raw vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xen1_pc en_b supply_ok vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xen1_na en_b en_filt en_stack1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xen1_nb en_stack1 supply_raw en_stack2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xen1_nc en_stack2 supply_ok vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
 * Keep en_drv's edges near 1 ns
 * A fast en_drv edge lets x rise while the NAND's hold pfet has let go and its stack node still sits at
 * vdd, which kicks n1 in pa_driver about 0.08 V above vdd. Over a slower edge the stack node drains first.
-xen2_p en_drv en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; the bypass and 120 fF of gates
+* Its pull-up is sized for the 1 pF bypass below and 120 fF of gates.
+xen2_p en_drv en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xen2_n en_drv en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Bypass en_drv to vdd
 * xp1b's gate-drain capacitance in pa_driver kicks en_drv with every edge of n1. The bypass holds the
 * kick to a few millivolts, where the pull-up alone let en_drv rise about 70 mV above vdd.
-xen_drv_c en_drv vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF
+xen_drv_c en_drv vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Filter and buffer the band select
-xband_r band band_filt vss sky130_fd_pr__res_high_po w=0.35 l=48 ; about 50 kohm
-xband_c band_filt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pF, 10 ns against ground bounce
+xband_r band band_filt vss sky130_fd_pr__res_high_po w=0.35 l=48
+xband_c band_filt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xband1_p band_b band_filt vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xband1_n band_b band_filt vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband2_p band_buf band_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xband2_n band_buf band_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Drive the band switch gates
-xg3_p g3 band_buf vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 3.5 pF of gate and bypass, 6 to 10 ns edges
-xg3_n g3 band_buf vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 3.5 pF of gate and bypass, 6 to 10 ns edges
-xg4_p g4 band_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 7 pF of gate and bypass, 8 to 13 ns edges
-xg4_n g4 band_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 7 pF of gate and bypass, 8 to 13 ns edges
+xg3_p g3 band_buf vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xg3_n g3 band_buf vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg4_p g4 band_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xg4_n g4 band_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Divide vdd for vb3 (15 of 19 units)
 * Each unit is about 4.7 kohm, and the two dividers use the same unit so that vb3 and vb4 match.
@@ -94,7 +99,7 @@ xdiv3_16 div3_15 div3_16 vss sky130_fd_pr__res_high_po w=1 l=13
 xdiv3_17 div3_16 div3_17 vss sky130_fd_pr__res_high_po w=1 l=13
 xdiv3_18 div3_17 div3_18 vss sky130_fd_pr__res_high_po w=1 l=13
 xdiv3_19 div3_18 vss vss sky130_fd_pr__res_high_po w=1 l=13
-xvb3_c vb3 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; about 2 pF
+xvb3_c vb3 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * Divide vdd for vb4 (15 of 19 units)
 xdiv4_1 vdd div4_1 vss sky130_fd_pr__res_high_po w=1 l=13
@@ -116,6 +121,6 @@ xdiv4_16 div4_15 div4_16 vss sky130_fd_pr__res_high_po w=1 l=13
 xdiv4_17 div4_16 div4_17 vss sky130_fd_pr__res_high_po w=1 l=13
 xdiv4_18 div4_17 div4_18 vss sky130_fd_pr__res_high_po w=1 l=13
 xdiv4_19 div4_18 vss vss sky130_fd_pr__res_high_po w=1 l=13
-xvb4_c vb4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; about 2 pF
+xvb4_c vb4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 .ends bias_buffer

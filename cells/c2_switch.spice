@@ -2,15 +2,17 @@
 
 .subckt c2_switch b g4 vb4 vss
 
-* Switched capacitor, 4 x 0.49 pF
+* Build Csw from four 0.49 pF units
 xcswa b n4 sky130_fd_pr__cap_mim_m3_1 w=15.52 l=15.52
 xcswb b n4 sky130_fd_pr__cap_mim_m3_1 w=15.52 l=15.52
 xcswc b n4 sky130_fd_pr__cap_mim_m3_1 w=15.52 l=15.52
 xcswd b n4 sky130_fd_pr__cap_mim_m3_1 w=15.52 l=15.52
 
-* Shunt switch, on at 1.8 GHz
-xrg4 g4 gate4 vss sky130_fd_pr__res_high_po w=0.35 l=11 ; about 10 kohm, keeps the Cgd ripple on the gate off the 1.8 V driver
-xm4a n4 gate4 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58 ; 8000 um in all, about 0.5 ohm, halves the switch loss at 1.8 GHz against 4000 um
+* Switch Csw to ground at 1.8 GHz
+* The gate resistor keeps the Cgd ripple on the gate off the 1.8 V driver in bias_buffer.
+* M4 is 8000 um wide in all (about 0.5 ohm), which halves the switch loss at 1.8 GHz against 4000 um.
+xrg4 g4 gate4 vss sky130_fd_pr__res_high_po w=0.35 l=11
+xm4a n4 gate4 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
 xm4b n4 gate4 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
 xm4c n4 gate4 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
 xm4d n4 gate4 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
@@ -26,8 +28,13 @@ xm4m n4 gate4 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=500 nf=100 ad=72.5 as
 xm4n n4 gate4 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
 xm4o n4 gate4 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
 xm4p n4 gate4 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
-xr4 vb4 n4 vss sky130_fd_pr__res_high_po w=0.35 l=54 ; about 50 kohm junction bias
-xcg4a gate4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 4 x 2 pF, M4's Cgd is near 1 pF and holds the gate ripple near 0.2 V
+
+* Bias M4's drain junction from vb4
+xr4 vb4 n4 vss sky130_fd_pr__res_high_po w=0.35 l=54
+
+* Bypass M4's gate
+* M4's Cgd is near 1 pF, and the 8 pF bypass holds the gate ripple near 0.2 V.
+xcg4a gate4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcg4b gate4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcg4c gate4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcg4d gate4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
