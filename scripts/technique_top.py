@@ -20,7 +20,6 @@ def subcircuit(text, name):
 
 
 def g3_driver(buffer):
-    """bias_buffer's path from the band pin to g3, as a subcircuit of its own."""
     lines = {line.split()[0]: line.split(";")[0].rstrip() for line in buffer.split("\n")
              if line.split() and line.split()[0] in G3_PATH}
     missing = [name for name in G3_PATH if name not in lines]
@@ -31,7 +30,6 @@ def g3_driver(buffer):
 
 
 def top(text):
-    """The top level with pa_core's g3 taken from the bench's own driver."""
     core = re.search(r"^(xcore \S+ \S+ )g3( .*pa_core)$", text, re.M)
     if not core:
         raise SystemExit("technique_top: the top level has no pa_core instance with g3 as its third pin")
@@ -53,8 +51,9 @@ def main():
     lines = ["* Top level of the technique bench, written by scripts/technique_top.py from cells/eskdualbandpa.spice",
              "* and bias_buffer. pa_core's g3 comes from its own band pin, m3_band, and the rest is the top level.",
              "", g3_driver(buffer), "", top(whole), ""]
-    Path(arguments.output).write_text("\n".join(lines))
-    print(f"technique_top: wrote {Path(arguments.output).relative_to(ROOT)}")
+    output = Path(arguments.output).resolve()
+    output.write_text("\n".join(lines))
+    print(f"technique_top: wrote {output.relative_to(ROOT) if output.is_relative_to(ROOT) else output}")
     return 0
 
 
