@@ -18,9 +18,10 @@ xbuffer rfin band en x g3 g4 en_drv vb3 vb4 vdd 0 bias_buffer
 xdriver x en_drv g1 vdd 0 pa_driver
 
 * Load g1 with the stack
-* The drain is fed through 12 ohm, near the real part that the network presents, so that the
-* stack's Miller charge reaches g1 as in the whole circuit.
-rfeed vdd drain 12
+* The drain is fed through feed_ohm, the real part that the network presents at the carrier, so
+* that the stack's Miller charge reaches g1 as in the whole circuit. The model bench sets it, and
+* the deck has no default, so that a run without it fails.
+rfeed vdd drain {feed_ohm}
 xcore drain g1 g3 vb3 vdd 0 pa_core
 
 .tran {per/100} {30*per}

@@ -13,20 +13,20 @@ vg1 g1 0 {vdd}
 vdrain drain 0 {vdd}
 xcore drain g1 g3 vb3 vdd 0 pa_core
 
+* Sweep the drain a quarter past vdd, in 100 steps
+.dc vdrain 0 {1.25*vdd} {0.0125*vdd}
 .csparam vdd_volts={vdd}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-* Read the stack's current at a drain of vdd and its resistance at 50 mV
-echo "model_stack: stack on"
-op
-let isat_ma = -1e3*i(vdrain)
-print isat_ma
-alter vdrain dc = 0.05
-op
-let ron_ohm = -0.05/i(vdrain)
-print ron_ohm
+* Record the stack's current with g1 at vdd
+echo "model_stack: stack on, drain swept from 0 to 1.25 vdd"
+run
+let stack_a = -i(vdrain)
+wrdata stack_sweep.txt stack_a
 
 * Read the leakage with the stack off
 echo "model_stack: stack off"

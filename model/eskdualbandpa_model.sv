@@ -6,9 +6,15 @@ module eskdualbandpa_model #(
     parameter int  ITERATIONS = 40,
 
     // Power stack (pa_core)
-    parameter real RON_OHM = 3.0,
-    parameter real ISAT_MA = 150.0,
-    parameter real IDLE_MA = 0.0,
+    parameter real RON_OHM      = 3.0,
+    parameter real ISAT_MA      = 150.0,
+    parameter real KNEE         = 2.0,
+    parameter real LAMBDA_PER_V = 0.0,
+    parameter real IDLE_MA      = 0.0,
+
+    // C3 through M3's on-resistance, a part of CSH_PF[0], since M3 is on in the 900 MHz band only
+    parameter real C3_PF  = 0.0,
+    parameter real R3_OHM = 0.0,
 
     // Each band, index 0 for 900 MHz (band low, M3 on) and 1 for 1.8 GHz
     parameter real FREQ_HZ       [2] = '{0.9e9, 1.8e9},
@@ -41,12 +47,11 @@ module eskdualbandpa_model #(
         return a_re * b_im + a_im * b_re;
     endfunction
 
-    // Switch law of the stack, i = Isat tanh(v / (Ron Isat)), as a secant conductance
+    // Switch law of the stack, i = (v / Ron) (1 + lambda v) / (1 + (v / (Ron Isat))^n)^(1/n), as a secant conductance
     function automatic real switch_conductance(real v);
-        real x;
-        x = v / (RON_OHM * ISAT_MA * 1e-3);
-        if (x < 1e-6 && x > -1e-6) return 1.0 / RON_OHM;
-        return $tanh(x) / x / RON_OHM;
+        real magnitude = v < 0.0 ? -v : v;
+        return (1.0 + LAMBDA_PER_V * magnitude) / RON_OHM
+               / (1.0 + (magnitude / (RON_OHM * ISAT_MA * 1e-3)) ** KNEE) ** (1.0 / KNEE);
     endfunction
 
     // Solve A x = b in place by Gaussian elimination with partial pivoting
@@ -96,13 +101,14 @@ module eskdualbandpa_model #(
     endfunction
 
     // Class-E drain in periodic steady state
-    // The switch (conductance g(t), on for DUTY of the period from t = 0), the shunt capacitance and the
+    // The switch (conductance g(t), on for DUTY of the period from t = 0), the shunt admittance S(k) and the
     // network's admittance Y(k w) at each harmonic k meet at the drain, fed from vddpa through RDC:
-    //   sum_m G(k-m) V(m) + (j k w Csh + Y(k)) V(k) = Y(0) vddpa d(k)
-    // g(t) follows the stack's tanh law, so the conductance is relaxed over ITERATIONS solves.
+    //   sum_m G(k-m) V(m) + (S(k) + Y(k)) V(k) = Y(0) vddpa d(k)
+    //   S(k) = j k w (Csh - C3) + j k w C3 / (1 + j k w C3 R3) at 900 MHz, j k w Csh at 1.8 GHz
+    // g(t) follows the stack's switch law, so the conductance is relaxed over ITERATIONS solves.
     function automatic void class_e(input int b, input real vdd, output real p1_w, output real idc_a);
         /*verilator no_inline_task*/
-        real y_re[SIZE], y_im[SIZE];
+        real y_re[SIZE], y_im[SIZE], s_re[SIZE], s_im[SIZE];
         real on[SAMPLES], g[SAMPLES], cosine[SAMPLES], sine[SAMPLES];
         real g_re[4 * HARMONICS + 1], g_im[4 * HARMONICS + 1];
         real a_re[SIZE][SIZE], a_im[SIZE][SIZE], v_re[SIZE], v_im[SIZE];
@@ -119,6 +125,14 @@ module eskdualbandpa_model #(
         end
         y_re[HARMONICS] = 1.0 / RDC_OHM[b];
         y_im[HARMONICS] = 0.0;
+
+        // Take the shunt admittance, with C3's branch in the band where M3 is on
+        for (int k = -HARMONICS; k <= HARMONICS; k++) begin
+            real c3 = b == 0 ? C3_PF * 1e-12 : 0.0;
+            real x3 = k * omega * c3 * R3_OHM;
+            s_re[HARMONICS + k] = k * omega * c3 * x3 / (1.0 + x3 ** 2);
+            s_im[HARMONICS + k] = k * omega * (csh - c3) + k * omega * c3 / (1.0 + x3 ** 2);
+        end
 
         // Sample the switching function, each sample weighted by its time on
         for (int i = 0; i < SAMPLES; i++) begin
@@ -148,8 +162,8 @@ module eskdualbandpa_model #(
                     a_re[k + HARMONICS][m + HARMONICS] = g_re[k - m + 2 * HARMONICS];
                     a_im[k + HARMONICS][m + HARMONICS] = g_im[k - m + 2 * HARMONICS];
                 end
-                a_re[k + HARMONICS][k + HARMONICS] += y_re[k + HARMONICS];
-                a_im[k + HARMONICS][k + HARMONICS] += y_im[k + HARMONICS] + k * omega * csh;
+                a_re[k + HARMONICS][k + HARMONICS] += y_re[k + HARMONICS] + s_re[k + HARMONICS];
+                a_im[k + HARMONICS][k + HARMONICS] += y_im[k + HARMONICS] + s_im[k + HARMONICS];
                 v_re[k + HARMONICS] = 0.0;
                 v_im[k + HARMONICS] = 0.0;
             end

@@ -5,7 +5,6 @@ import csv
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +18,8 @@ CONFIG = "signoff/eskdualbandpa.toml"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 SUPPLY_V = np.round(np.arange(1.5, 2.0 + 1e-9, 0.05), 2)
 INPUT_DBM = np.arange(-10.0, 5.0 + 1e-9, 1.0)
+ERROR_FIGURES = (("pout_model", "dbm"), ("pout_transistor", "dbm"), ("pout_error", "db"),
+                 ("de_model", "pct"), ("de_transistor", "pct"), ("de_error", "pts"))
 
 
 def model_run(corner):
@@ -33,15 +34,17 @@ def model_run(corner):
     log = (folder / "command.log").read_text() if (folder / "command.log").is_file() else ""
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)", log, re.M)}
     binary = folder / "obj" / "Vmodel_run"
-    if "pout_error_900_db" not in figures or not binary.is_file():
+    expected = [f"{name}_{band}_{unit}" for name, unit in ERROR_FIGURES for band in model_bench.BANDS]
+    if any(name not in figures for name in expected) or not binary.is_file():
         raise SystemExit(f"sweep: the model bench failed at {corner}, see {OUT / f'model_{corner}.log'}")
     return folder, binary, figures
 
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(2) as pool:
-        runs = dict(zip(CORNERS, pool.map(model_run, CORNERS)))
+
+    # Run the corners one after another, since each bench already runs three simulations at once
+    runs = {corner: model_run(corner) for corner in CORNERS}
 
     supply_rows, input_rows, error_rows = [], [], []
     for corner, (folder, binary, figures) in runs.items():
@@ -54,13 +57,13 @@ def main():
             points = [(band_pin, 1, level, vdd) for level in INPUT_DBM]
             for level, (pout_dbm, idc_ma) in zip(INPUT_DBM, model_bench.run_model(binary, points, folder)):
                 input_rows.append([corner, band, f"{level:.1f}", f"{pout_dbm:.3f}", f"{idc_ma:.3f}"])
-            error_rows.append([corner, band, figures[f"pout_model_{band}_dbm"], figures[f"pout_transistor_{band}_dbm"],
-                               figures[f"pout_error_{band}_db"]])
+            error_rows.append([corner, band] + [figures[f"{name}_{band}_{unit}"] for name, unit in ERROR_FIGURES])
 
     # Write the tables
     tables = {"pout_vs_supply.csv": (["corner", "band", "vddpa_v", "pout_dbm", "idc_ma"], supply_rows),
               "pout_vs_input.csv": (["corner", "band", "pin_dbm", "pout_dbm", "idc_ma"], input_rows),
-              "model_error.csv": (["corner", "band", "pout_model_dbm", "pout_transistor_dbm", "error_db"], error_rows)}
+              "model_error.csv": (["corner", "band", "pout_model_dbm", "pout_transistor_dbm", "error_db",
+                                   "de_model_pct", "de_transistor_pct", "de_error_pts"], error_rows)}
     for name, (header, rows) in tables.items():
         with open(OUT / name, "w", newline="") as handle:
             writer = csv.writer(handle)
@@ -69,9 +72,10 @@ def main():
         print(f"sweep: wrote {OUT / name} ({len(rows)} rows)")
 
     print("sweep: model against transistors at 0 dBm in")
-    for corner, band, model_dbm, transistor_dbm, error_db in error_rows:
-        print(f"  {corner:8s} {band:>4s} MHz  model {model_dbm:6.2f} dBm  transistors {transistor_dbm:6.2f} dBm  "
-              f"error {error_db:.2f} dB")
+    print("  corner    band      Pout model  transistors  error     DE model  transistors  error")
+    for corner, band, model_dbm, transistor_dbm, error_db, model_pct, transistor_pct, error_pts in error_rows:
+        print(f"  {corner:8s} {band:>4s} MHz  {model_dbm:6.2f} dBm  {transistor_dbm:6.2f} dBm   {error_db:.2f} dB   "
+              f"{model_pct:5.1f}%    {transistor_pct:5.1f}%      {error_pts:.1f} pts")
     return 0
 
 
