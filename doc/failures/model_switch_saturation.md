@@ -8,3 +8,5 @@ The stack saturates. With g1 at vdd, M2's source rises with the current, so its 
 
 ## Fix
 The model's switch follows i = Isat tanh(v / (Ron Isat)), and benches/model_stack.sp measures both parameters on pa_core: Ron at 50 mV and Isat as the stack's current with the drain at vdd. If you change the stack, rerun the model bench rather than the resistance alone. The model now reads within 0.51 dB (900 MHz) and 0.04 dB (1.8 GHz) at tt, and within 0.84 dB at every corner (`make sweep`).
+
+The tanh law of this note has since given way to a fitted law, as the note on the switch law's knee explains, and the errors above are those of the tanh law.
