@@ -2,15 +2,15 @@
 .subckt bias_buffer rfin band en x g3 g4 en_drv vb3 vb4 vdd vss
 
 * Couple the input
-xcouple in rfin sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcouple in rfin sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; twenty times the input gate load
 
 * Self-bias the input inverter
 * The inverter stays biased while disabled, so the input node rests near mid-supply under a live
 * carrier. Parking x at vdd would lift the input node to vdd through the feedback resistor.
 * The foot is always on. It gives the inverter the 1:3 nfet stack that the NAND in pa_driver copies.
-xfeedback x in vss sky130_fd_pr__res_high_po w=0.35 l=20
-xin_p x in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xin_n x in tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xfeedback x in vss sky130_fd_pr__res_high_po w=0.35 l=20 ; loop crossover near 70 MHz
+xin_p x in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; trip point near half supply
+xin_n x in tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; rail-to-rail x at 1.8 GHz
 xfoot tail vdd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * Offset the rest level of x
@@ -25,9 +25,9 @@ xbleed vdd in vss sky130_fd_pr__res_high_po w=0.35 l=300
 * through R2 until both conduct. It trips 0.12 to 0.3 V above the level where the offset takes hold,
 * and below 1.6 V at every corner. The inverter on det is skewed to trip near a third of vdd.
 xpg_p sense_p sense_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xpg_r1 sense_p sense_n vss sky130_fd_pr__res_high_po w=0.35 l=100
+xpg_r1 sense_p sense_n vss sky130_fd_pr__res_high_po w=0.35 l=100 ; about 4 uA at 1.89 V
 xpg_n sense_n sense_n vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xpg_m det sense_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpg_m det sense_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; mirror gain of 4 into R2
 xpg_r2 det vss vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xdet_p det_b det vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdet_n det_b det vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -38,7 +38,7 @@ xraw_n supply_raw det_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 
 * During a fast supply ramp the input node lags the self-bias point and lifts x above its rest level,
 * so the enable waits about 100 ns for the ramp to end and the input inverter to settle. The gate
 * below also takes supply_raw undelayed, so a falling supply disables the driver at once.
-xok_r supply_raw supply_ok vss sky130_fd_pr__res_high_po w=0.35 l=144
+xok_r supply_raw supply_ok vss sky130_fd_pr__res_high_po w=0.35 l=144 ; about 150 ns with xok_c
 xok_c supply_ok vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Filter the enable and gate it with the supply flags
@@ -73,9 +73,9 @@ xband2_p band_buf band_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58
 xband2_n band_buf band_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Drive the band switch gates
-xg3_p g3 band_buf vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xg3_p g3 band_buf vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 6 to 10 ns edges into 3.5 pF
 xg3_n g3 band_buf vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xg4_p g4 band_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xg4_p g4 band_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 8 to 13 ns edges into 7 pF
 xg4_n g4 band_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Divide vdd for vb3 (15 of 19 units)

@@ -20,16 +20,16 @@ xhold stack en_drv vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.
 
 * Skew the second stage high
 * Its high trip point catches the slow falling edge of n1 early and restores the duty cycle.
-xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=66 nf=11 ad=10.44 as=10.44 pd=75.48 ps=75.48
+xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=66 nf=11 ad=10.44 as=10.44 pd=75.48 ps=75.48 ; taper about 2.1 from the NAND
 xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * Taper toward the switch gate
 * The third stage is skewed low to balance the second.
-xp3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=198 nf=33 ad=29.58 as=29.58 pd=213.86 ps=213.86
+xp3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=198 nf=33 ad=29.58 as=29.58 pd=213.86 ps=213.86 ; taper about 3
 xn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=126 nf=21 ad=19.14 as=19.14 pd=138.38 ps=138.38
-xp4a g1 n3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=504 nf=84 ad=73.08 as=74.82 pd=528.36 ps=540.94
+xp4a g1 n3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=504 nf=84 ad=73.08 as=74.82 pd=528.36 ps=540.94 ; 45 ps rise into the 2 pF switch gate
 xp4b g1 n3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=504 nf=84 ad=73.08 as=74.82 pd=528.36 ps=540.94
-xn4 g1 n3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=354 nf=59 ad=52.2 as=52.2 pd=377.4 ps=377.4
+xn4 g1 n3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=354 nf=59 ad=52.2 as=52.2 pd=377.4 ps=377.4 ; 45 ps fall into the same gate
 
 * Decouple the driver supply
 * The 18 units of 20 pF put the resonance with the bondwires near 380 MHz, far below the carrier.
