@@ -29,16 +29,16 @@ xccg4 cg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * C3 is centred on the extraction of the drawn core, whose wiring adds about 0.6 pF at the drain in
 * both band states. Ten units of 0.29 pF centre the shunt ratio over the corners.
 xrg3 g3 gate3 vss sky130_fd_pr__res_high_po w=0.35 l=11 ; 10 kohm keeps the Cgd ripple off the 1.8 V driver
-xc3a drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
-xc3b drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
-xc3c drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
-xc3d drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
-xc3e drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
-xc3f drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
-xc3g drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
-xc3h drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
-xc3i drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
-xc3j drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.945 l=11.945
+xc3a drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.935 l=11.935
+xc3b drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.935 l=11.935
+xc3c drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.935 l=11.935
+xc3d drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.935 l=11.935
+xc3e drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.935 l=11.935
+xc3f drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.935 l=11.935
+xc3g drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.935 l=11.935
+xc3h drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.935 l=11.935
+xc3i drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.935 l=11.935
+xc3j drain n3 sky130_fd_pr__cap_mim_m3_1 w=11.935 l=11.935
 xm3a n3 gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=260 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12 ; 2.7 ohm in series with C3, 10 um fingers to fit the row over C3
 xm3b n3 gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=260 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12
 xm3c n3 gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=260 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12

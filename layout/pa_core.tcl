@@ -192,7 +192,7 @@ set m1_bbox [device pa_core_m1 sky130_fd_pr__nfet_01v8 [dict merge {w 5 l 0.15 n
 set m2_bbox [device pa_core_m2 sky130_fd_pr__nfet_g5v0d10v5 [dict merge {w 5 l 0.5 nf 56 botc 0 viadrn +80 viasrc -80} $ring]]
 set m3_bbox [device pa_core_m3 sky130_fd_pr__nfet_g5v0d10v5 [dict merge {w 10 l 0.5 nf 26 botc 0 viadrn -80 viasrc +80} $ring]]
 set c3_units 10
-set c3_side 11.945
+set c3_side 11.935
 set c3_bbox [device pa_core_c3 sky130_fd_pr__cap_mim_m3_1 [list w $c3_side l $c3_side]]
 set ccg_bbox [device pa_core_ccg sky130_fd_pr__cap_mim_m3_1 {w 50 l 50}]
 set cg3_bbox [device pa_core_cg3 sky130_fd_pr__cap_mim_m3_1 {w 50 l 30}]

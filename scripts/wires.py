@@ -138,10 +138,14 @@ def ladder(straps, ports, devices, wiring):
         else:
             lines.append(f"{name} {body}")
 
-    # Spread the wiring capacitance of each laddered net over its columns
+    # Spread the wiring capacitance of each laddered net over its columns, and keep that of the upper
+    # half's nets (C3, M3 and its gate) on the nodes of the upper half
+    upper = {"vss": "vss_m3", "drain": "c3_top"}
     for name, a, b, farad in wiring:
         spread = [net in LADDERED for net in (a, b)]
-        if any(spread):
+        if {a, b} & {"n3", "gate3", "g3", "vb3"}:
+            lines.append(f"{name} {upper.get(a, a)} {upper.get(b, b)} {farad:.6g}")
+        elif any(spread):
             for k in range(count):
                 ends = [node(net, k) if laddered else net for net, laddered in zip((a, b), spread)]
                 lines.append(f"{name}_{k} {ends[0]} {ends[1]} {farad / count:.6g}")
