@@ -572,15 +572,15 @@ proc strip_ohm {w strips} {
 set stack_strips [expr {4 * [strip_ohm 5.0 [expr {28 * $columns}]]}]
 set m3_strips [expr {2 * [strip_ohm 10.0 [expr {13 * 6}]]}]
 
-puts [format "  %-44s %-13s %8s %7s %8s %7s %7s %7s %7s  %s" strap layers "l (um)" "w (um)" "R (ohm)" "Idc" "limit" "Ipeak" "limit" state]
+puts [format "  %-44s %-20s %8s %7s %8s %7s %7s %7s %7s  %s" strap layers "l (um)" "w (um)" "R (ohm)" "Idc" "limit" "Ipeak" "limit" state]
 foreach row $straps {
     lassign $row name layers length across ohm idc limit_avg ipeak limit_rms state
-    puts [format "  %-44s %-13s %8.1f %7.2f %8.4f %7.1f %7.1f %7.1f %7.1f  %s" $name $layers $length $across $ohm $idc $limit_avg $ipeak $limit_rms $state]
+    puts [format "  %-44s %-20s %8.1f %7.2f %8.4f %7.1f %7.1f %7.1f %7.1f  %s" $name $layers $length $across $ohm $idc $limit_avg $ipeak $limit_rms $state]
 }
-puts [format "  %-44s %-13s %8s %7s %8s %7s %7s" "via row" layer cuts "" "" "I (mA)" limit]
+puts [format "  %-44s %-20s %8s %7s %8s %7s %7s" "via row" layer cuts "" "" "I (mA)" limit]
 foreach row $via_rows {
     lassign $row name layer count current limit state
-    puts [format "  %-44s %-13s %8d %7s %8s %7.1f %7.1f  %s" $name $layer $count "" "" $current $limit $state]
+    puts [format "  %-44s %-20s %8d %7s %8s %7.1f %7.1f  %s" $name $layer $count "" "" $current $limit $state]
 }
 puts "  currents in mA: average against the kit's average limit, peak against its RMS limit, at 90 C"
 puts [format "  strips under 80%% first metal: %.4f ohm in series with the M1-M2 stack, %.4f ohm with M3" $stack_strips $m3_strips]

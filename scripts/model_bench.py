@@ -45,7 +45,6 @@ def deck(bench, params=""):
 
 
 def ngspice(text, folder, name):
-    """Run one deck in its own folder and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(text)
     done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
@@ -56,7 +55,6 @@ def ngspice(text, folder, name):
 
 
 def figures(log, names):
-    """The named figures that a log prints as 'name = value'."""
     found = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)", log, re.M)}
     missing = [name for name in names if name not in found]
     if missing:
@@ -186,7 +184,6 @@ def shunt_range_params(ranges, vdd):
 
 
 def network(folder):
-    """Drain impedance at each harmonic, DC feed resistance and loss at the carrier."""
     print("model: load network impedance and loss (output_network, c2_switch)", flush=True)
     log = ngspice(deck("model_network.sp"), folder / "network", "network.sp")
     result = {}
@@ -214,7 +211,6 @@ def read_network(path, frequency):
 
 
 def drive(folder, band, level_dbm, vdd, feed_ohm):
-    """g1's high and low levels and duty cycle over the last cycles at one input level."""
     frequency, band_level, _ = BANDS[band]
     run = folder / "driver" / f"{band}_{level_dbm:+.3f}"
     ngspice(deck("model_driver.sp", f".param fband={frequency} band_level={band_level * vdd} level_dbm={level_dbm} "
@@ -268,7 +264,6 @@ def svh_array(rows):
 
 
 def write_params(path, parameters):
-    """The model's parameters as the macro that model_run passes to the model."""
     bands = list(BANDS)
     pair = lambda key: "'{" + ", ".join(f"{parameters[band][key]:.6g}" for band in bands) + "}"  # noqa: E731
     lines = [
@@ -289,7 +284,6 @@ def write_params(path, parameters):
 
 
 def build_model(folder):
-    """Compile model_run with the parameters in folder."""
     command = ["verilator", "-f", str(ROOT / "model/verilator.f"), "--Mdir", str(folder / "obj"), f"-I{folder}",
                str(ROOT / "model/eskdualbandpa_model.sv"), str(ROOT / "model/model_run.sv"),
                "--top-module", "model_run"]
@@ -322,7 +316,6 @@ def model_efficiency(pout_dbm, vddpa_v, idc_ma):
 # Whole circuit
 
 def drain_range(columns, frequency, cycles):
-    """The drain's trough and peak over the last whole cycles of a record."""
     if "drain" not in columns:
         raise BenchError("the record has no drain voltage")
     time, drain = columns["time"], columns["drain"]
@@ -334,7 +327,6 @@ def drain_range(columns, frequency, cycles):
 
 
 def whole_circuit(folder, band):
-    """Pout, drain efficiency and the drain's range of pa_900 or pa_1800."""
     frequency, _, bench = BANDS[band]
     print(f"model: whole circuit at {band} MHz ({bench})", flush=True)
     run = folder / bench
@@ -347,7 +339,6 @@ def whole_circuit(folder, band):
 
 
 def parameters_of(folder, vdd):
-    """Every model parameter and the whole circuit's figures, from the simulations of this corner."""
     parameters = stack(folder)
     parameters.update(switch(folder))
     bands = network(folder)
