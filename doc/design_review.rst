@@ -3,7 +3,9 @@ Design review
 
 The amplifier is a dual-band Class-E driver amplifier on SKY130 for 900 MHz and 1.8 GHz. M3 switches C3 into the shunt capacitance at the drain, and M4 switches Csw into the output network at 1.8 GHz. The table lists the faults found in this design. For every fault it gives you the failing case as it was found, its severity, the fix, the bench or script that covers it and its state now.
 
-Rows 1 to 11 are the faults found in the plan before the first circuit, and row B1 is the case on ending a transmission, found in a second reading of the plan. Rows 12 to 20 come from the review of the first cut. The state of rows 1 to 11 and B1 was written for the first cut and keeps its figures. Figures marked "signoff run" in rows 12 to 20 come from ``signoff run signoff/eskdualbandpa.toml`` with pa_core from its extraction at the four corners, and figures marked "classe.py" come from ``make sizing``.
+Rows 1 to 11 are the faults found in the plan before the first circuit, and row B1 is the case on ending a transmission, found in a second reading of the plan. Rows 12 to 20 come from the review of the first cut, and rows 21 to 33 from the review of the landed design with its drawn core, model and datasheet. The state of rows 1 to 11 and B1 was written for the first cut, and that of rows 12 to 20 for the first drawn core, and each keeps the figures of its time. Figures marked "signoff run" come from ``signoff run signoff/eskdualbandpa.toml`` with pa_core from its extraction at the four corners, and figures marked "classe.py" come from ``make sizing``. In rows 21 to 33 every run is at commit 3d1c15e, where pa_core is the redrawn core.
+
+Rows 25, 26 and 34 (the harmonics, a fourth attempt at the switching rows, and the loss of a harmonic filter) belong to the work on harmonic filtering and are not in this table yet. Rows 35 to 38 belong to the power-control work after it.
 
 .. list-table::
    :header-rows: 1
@@ -141,3 +143,69 @@ Rows 1 to 11 are the faults found in the plan before the first circuit, and row 
      - shunt_cap swings the drain from 0.1 to 2.3 VDD with M3 on and from 0.1 to 2.5 VDD with M3 off, which are the trough and peak of pa_900 and pa_1800 at tt rounded outward. It takes M3's gate and bias from bias_buffer. C3 was re-centred on the extraction (nine units of 11.7 um).
      - shunt_cap at every corner and 16 mismatch samples, and row shunt_ratio_core of pa_core alone
      - Fixed. The ratio on the extracted core is 1.855 (ff_cold) to 2.134 (ss_cold), and 1.9534 to 1.9537 over 16 mismatch samples at tt (signoff run, and signoff run signoff/pa_core.toml for pa_core alone).
+   * - 21
+     - The extraction has no wire resistance. The cascode gate cg was one metal1 bar 0.4 um high and 301 um long, fed at one end through four via1 cuts (12.9 ohm to the first column, 14.8 ohm more for each further one). With that ladder alone, pa_900 and pa_1800 at ss_hot gave 13.84 and 11.73 dBm.
+     - blocks pout_900, pout_1800 in silicon
+     - pa_core is redrawn. The cascode-gate rail is 10 um of metal2 over every M2 gate bar, with via1 along each bar (137 cuts a column). The 20 pF of decoupling sits in a row right above the rail, and each unit's top plate comes down onto it through 244 via3 cuts and as many via2 cuts. The rail costs 0.59 ohm a column.
+     - the layout script's strap report, and ``make wires`` (pa_900 and pa_1800 at ss_hot with every strap as a ladder)
+     - Fixed. With every strap in, Pout at ss_hot moves by -0.076 dB (900 MHz, 14.18 dBm) and -0.057 dB (1.8 GHz, 14.05 dBm) against the run without (make wires).
+   * - 22
+     - M1's gate bus was metal1 2.5 x 296 um fed from one end, 6.2 ohm weighted against 1.9 ohm for the driver's last nfet.
+     - risks both Pout rows
+     - g1 runs along the row on an 8 um strap of metal1 and metal2, fed at the centre from the bottom edge through a 10 um feed. Every M1 unit is gated at both ends, its top bar joined round the unit's sides to the strap.
+     - same
+     - Fixed. The strap costs 0.37 ohm a column and the feed 0.04 ohm (strap report), and make wires takes them in with the other straps.
+   * - 23
+     - The drain bus was metal4 4 um wide, good for 27 mA DC at the kit's limit against 60 mA. The vss bus and its single label's riser were 2 to 3.5 times over. With every ladder in and connection only at the labels, Pout at ss_hot was 12.74 and 10.73 dBm.
+     - blocks reliability and both Pout rows
+     - The drain bus is metal4 and metal5, 10.2 um over the M2 row and the rail, out to both side edges, with 264 via3 and 84 via4 cuts a column. Ground runs along the whole bottom edge in metal3 and metal4, with a label under each column, a 28.6 um metal3 riser from each M1 column, and 12 um risers up both sides to the upper half. Every port is labelled at its strong point.
+     - strap report with current densities, and make wires
+     - Fixed. No strap or via row is over the kit's limit (strap report). The drain bus carries its 30 mA DC from each end at 17% of the limit.
+   * - 24
+     - Each substrate ring was reached by metal on its left side only, so its far side was about 2 kohm away through li1.
+     - minor, latch-up margin
+     - Every MOS unit's ring carries metal1 all round, from the generator's ring vias and metal1 drawn across the corners, and is tied to the ground sheets at both side walls. M2's ring is joined to M1's across the gap.
+     - DRC, LVS and the strap report
+     - Fixed. DRC clean and LVS matched (``signoff run signoff/pa_core.toml``).
+   * - 27
+     - The worst 1.8 V pair, 1.963 V at ff_cold, was en_drv against vss. A 2 um pfet held en_drv, and the Cgd of the 48 um xp1b kicked it 68 mV above vdd.
+     - 17 mV margin on the vpair rows
+     - 1 pF of MIM from en_drv to vdd, and en_drv's inverter widened to 8 and 4 um to keep its edges near 1 ns.
+     - vpair figures at ff_cold
+     - Partly fixed. en_drv now peaks at 1.907 V against vss at ff_cold. The worst pairs are now the driver's inner nodes n1, n2 and n3 at 1.953 to 1.960 V (signoff run), so the aim of 1.95 V is missed and stands as vpair_margin_ff_cold in signoff/pending. Four attempts are in the failure note on the driver's inner nodes. The limit of 1.98 V holds.
+   * - 28
+     - g1, the fastest and most loaded net between blocks, had no wire load, and neither had x, en_drv, vb3 or vb4.
+     - risks Pout and the switching point
+     - The top level carries 0.2 ohm and 150 fF on g1, 10 fF on x and en_drv, 35 fF on vb3 and 45 fF on vb4, with the floorplan they assume in a comment.
+     - pa_900, pa_1800
+     - Fixed. Pout is 16.09 and 15.64 dBm at tt and 14.26 and 14.12 dBm at ss_hot with them (signoff run).
+   * - 29
+     - benches/technique_top.inc held g3 with an ideal source between bias_buffer and pa_core.
+     - bench fidelity
+     - M3's gate comes from the bench's own band pin through a copy of bias_buffer's g3 path (RC filter, two inverters and the g3 driver). scripts/technique_top.py generates the bench's top level from the cells, so it follows them.
+     - technique
+     - Fixed. The rows give 4.05 and 23.2 points at tt (signoff run).
+   * - 30
+     - The model typed two constants from tt, and its tanh switch law read 6 to 9% high between 0.2 and 1 V. It left out M3's 2.7 ohm. Its error was 0.84 dB at ss_hot, and its efficiency about 6 points high at 900 MHz.
+     - the model row holds at tt only by margin
+     - The drain range and the driver's feed resistance come from the same corner's simulation. The switch law is fitted to the stack's DC sweep within 2% above 0.1 V, and C3 reaches the drain through M3's on-resistance.
+     - ``make sweep``, with the Pout and efficiency errors at every corner
+     - Fixed. At every corner and in both bands the Pout error is within 0.36 dB and the efficiency error within 2.8 points, against 0.5 dB and 3 points aimed for (make sweep). The model still reads 900 MHz efficiency 1.5 to 2.8 points high, because it leaves out the node between M1 and M2 (failure note on it).
+   * - 31
+     - ``make sim`` failed on a fresh clone. It did not build the extraction, and the zvs row's miss ended it before pa_1800 ran.
+     - blocks a new user
+     - ``make sim`` builds the extraction it needs and runs both benches, failing only when a bench prints no figures. The README opens with a quick start.
+     - a fresh clone
+     - Fixed. On a fresh clone at commit 48c2a4e with an empty HOME, ``make sim`` built the layout and the extraction and ran both benches in 90 s, and it printed both benches' figures although zvs_900 and zvs_1800 are missed.
+   * - 32
+     - ``.ci/run`` failed at pip where python3 is the distribution's externally managed Python.
+     - CI on a fresh machine
+     - ``.ci/run`` sources .ci/python.sh, which falls back to a virtual environment under build/ when pip refuses and puts it first on PATH.
+     - ``.ci/run`` on two clean clones
+     - Fixed. On a clean clone at commit 48c2a4e with an empty HOME and the usual PATH, ``.ci/run`` passed in 728 s. The README records the run with only the system's python3 on PATH.
+   * - 33
+     - The datasheet gave no harmonics, no behaviour into a mismatched load, no Pout and efficiency per corner, no area or pad map, and did not list what is not signed off. Its runs were named by date, and 19 commits shared that date.
+     - integrator
+     - The datasheet gives Pout and efficiency at each corner, the core's drawn area and an estimate for the whole IP, the ports and their places on the core, and a section on what is not signed off. Every figure names the commit of its run.
+     - reading
+     - Partly fixed. Harmonics and the mismatched load belong to the work on harmonic filtering, and the datasheet lists them as not signed off.

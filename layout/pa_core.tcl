@@ -188,17 +188,17 @@ proc ring_corners {u} {
 # Every strip carries metal1 over its whole length, and every guard ring carries metal1 all round.
 puts "pa_core: generating unit devices"
 set ring {viagb 90 viagt 90 viagl 100 viagr 100}
-set m1_bbox [device pa_core_m1 sky130_fd_pr__nfet_01v8 [dict merge {w 5 l 0.15 nf 56 viadrn +80 viasrc -80} $ring]]
-set m2_bbox [device pa_core_m2 sky130_fd_pr__nfet_g5v0d10v5 [dict merge {w 5 l 0.5 nf 56 botc 0 viadrn +80 viasrc -80} $ring]]
+device pa_core_m1 sky130_fd_pr__nfet_01v8 [dict merge {w 5 l 0.15 nf 56 viadrn +80 viasrc -80} $ring]
+device pa_core_m2 sky130_fd_pr__nfet_g5v0d10v5 [dict merge {w 5 l 0.5 nf 56 botc 0 viadrn +80 viasrc -80} $ring]
 set m3_bbox [device pa_core_m3 sky130_fd_pr__nfet_g5v0d10v5 [dict merge {w 10 l 0.5 nf 26 botc 0 viadrn -80 viasrc +80} $ring]]
 set c3_units 10
 set c3_side 11.935
 set c3_bbox [device pa_core_c3 sky130_fd_pr__cap_mim_m3_1 [list w $c3_side l $c3_side]]
 set ccg_bbox [device pa_core_ccg sky130_fd_pr__cap_mim_m3_1 {w 50 l 50}]
 set cg3_bbox [device pa_core_cg3 sky130_fd_pr__cap_mim_m3_1 {w 50 l 30}]
-set rcg_bbox [device pa_core_rcg sky130_fd_pr__res_high_po_1p41 {w 1.41 l 2.2}]
-set rg3_bbox [device pa_core_rg3 sky130_fd_pr__res_high_po_0p35 {w 0.35 l 11}]
-set r3_bbox [device pa_core_r3 sky130_fd_pr__res_high_po_0p35 {w 0.35 l 54}]
+device pa_core_rcg sky130_fd_pr__res_high_po_1p41 {w 1.41 l 2.2}
+device pa_core_rg3 sky130_fd_pr__res_high_po_0p35 {w 0.35 l 11}
+device pa_core_r3 sky130_fd_pr__res_high_po_0p35 {w 0.35 l 54}
 
 file delete -force pa_core.mag
 load pa_core -silent
@@ -455,7 +455,6 @@ rect metal3 $active_x1 [expr {$c3_y2 - 0.3}] $active_x2 $n3_y1
 pin n3 metal3 [expr {$centre_x}] [expr {($n3_y1 + $n3_y2) / 2}]
 
 # M3 gate rail, out past both ends of the row to the bypass
-set stack_gap 1.0
 set cg3_w [expr {[lindex $cg3_bbox 2] - [lindex $cg3_bbox 0]}]
 set cg3_half_h [lindex $cg3_bbox 3]
 set cg3_y [expr {$top_y1 - 0.6 - $cg3_half_h}]
@@ -487,7 +486,6 @@ puts "pa_core: bias and gate resistors"
 set r3_y [expr {($strap_y2 + $cg3_y - $cg3_half_h) / 2}]
 set r3_x [expr {$riser + 1.0 + 29.91}]
 place pa_core_r3 $r3_x $r3_y 90
-set r3_end [expr {$r3_x + 28.0}]
 rect metal1 [expr {$r3_x - 29.05}] [expr {$r3_y - 0.4}] [expr {$r3_x - 27.0}] [expr {$r3_y + 0.4}]
 rect metal2 0 [expr {$r3_y - 0.4}] [expr {$r3_x - 27.0}] [expr {$r3_y + 0.4}]
 via via1 [expr {$r3_x - 28.95}] [expr {$r3_y - 0.3}] [expr {$r3_x - 27.1}] [expr {$r3_y + 0.3}]

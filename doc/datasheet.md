@@ -1,6 +1,6 @@
 # eskdualbandpa datasheet
 
-eskdualbandpa is a dual-band Class-E driver amplifier for 900 MHz and 1.8 GHz, delivered as hard IP on SKY130. It turns a 0 dBm sine from 50 ohm into at least 14 dBm (900 MHz) or 13 dBm (1.8 GHz) into a 50 ohm load. One cascode power stage serves both bands. You select the band with a static pin, and two g5v0d10v5 switches on the chip retune the stage: M3 switches C3 into the drain's shunt capacitance for 900 MHz, and M4 switches Csw into the load network for 1.8 GHz.
+eskdualbandpa is a dual-band Class-E driver amplifier for 900 MHz and 1.8 GHz, delivered as hard IP on SKY130. It turns a 0 dBm sine from 50 ohm into at least 14 dBm (900 MHz) or 13 dBm (1.8 GHz) into a 50 ohm load. One cascode power stage serves both bands. You select the band with a static pin, and two g5v0d10v5 switches on the chip retune the stage. M3 switches C3 into the drain's shunt capacitance for 900 MHz, and M4 switches Csw into the load network for 1.8 GHz.
 
 ```
           vdd                               vddpa
@@ -16,7 +16,7 @@ rfin --[bias_buffer]--x--[pa_driver]--g1--+  choke 21.1 nH
                                          C3 + M3 g5v0d10v5
 ```
 
-pa_core is drawn and extracted. The other blocks and the coils are schematic, and the coils (Q = 10) sit off the drawn core.
+pa_core is drawn and extracted. The other blocks and the coils are schematic, and the coils (Q = 10) sit off the drawn core. Unless a section says otherwise, every figure below comes from `signoff run signoff/eskdualbandpa.toml` at commit 3d1c15e, with pa_core from its extraction and the other blocks from their schematics.
 
 ## Ports
 
@@ -40,68 +40,76 @@ pa_core is drawn and extracted. The other blocks and the coils are schematic, an
 | input level | -3 to +3 dBm from 50 ohm, 0 dBm nominal |
 | load | 50 ohm through a 1 nH bondwire |
 
-The whole-circuit benches bond each pad with 1 nH wires of Q = 30 (two for each supply, six for ground) and takes the power figures over the last ten cycles of an 80 ns record.
+The whole-circuit benches bond each pad with 1 nH wires of Q = 30 (two for each supply, six for ground). They take the power figures over the last ten cycles of an 80 ns record.
 
 ## Operation
 
-Apply vddpa before or together with vdd. The benches ramp vdd with vddpa already present, and vddpa ramping after vdd is not simulated. A supply detector in bias_buffer holds the driver off until vdd is high enough for g1 to rest low, and lets it go about 100 ns later, so the switch never conducts from vddpa while vdd ramps. Supply ramps of 100 ns and 10 us with vddpa already present are covered by the pa_sequence bench.
+Apply vddpa before or together with vdd. The benches ramp vdd with vddpa already present, and vddpa ramping after vdd is not simulated. A supply detector in bias_buffer holds the driver off until vdd is high enough for g1 to rest low, and lets it go about 100 ns later, so the switch never conducts from vddpa while vdd ramps. The pa_sequence bench covers supply ramps of 100 ns and 10 us with vddpa already present.
 
-With en high and a carrier at rfin, the input inverter drives pa_driver, which switches g1 (M1's gate) rail to rail. The stage reaches its full output 9 to 13 ns after en rises, and the carrier stops 8 to 13 ns after en falls. Drive the band pin before you enable the carrier, or allow the band switching time below: M3's and M4's gates are filtered so that their Cgd ripple stays off the 1.8 V logic, and they take up to 0.76 us to settle.
+With en high and a carrier at rfin, the input inverter drives pa_driver, which switches g1 (M1's gate) rail to rail. Drive the band pin before you enable the carrier, or allow the band switching time below. M3's and M4's gates are filtered so that their Cgd ripple stays off the 1.8 V logic, and they take up to 0.76 us to settle.
 
-The switching times and idle currents come from the pa_switching bench at every corner (`make datasheet`, run of 2026-12-23, also written to `build/datasheet/switching.csv`):
+The switching times and idle currents come from the pa_switching bench at every corner (`make datasheet` at commit 3d1c15e, also written to `build/datasheet/switching.csv`):
 
 | quantity | tt | worst (corner) |
 |---|---|---|
-| enable, en rising to Pout within 1 dB | 10.5 ns | 12.9 ns (ss_hot) |
-| disable, en falling to the last peak above a tenth of the amplitude | 9.7 ns | 13.2 ns (ss_cold) |
-| band low to high, to 90% of M3's and M4's gate swing | 648 ns | 760 ns (ss_hot) |
+| enable, en rising to Pout within 1 dB | 11.6 ns | 14.0 ns (ss_hot) |
+| disable, en falling to the last peak above a tenth of the amplitude | 10.9 ns | 14.4 ns (ss_cold) |
+| band low to high, to 90% of M3's and M4's gate swing | 649 ns | 760 ns (ss_hot) |
 | band high to low, same | 607 ns | 699 ns (ss_hot) |
 | idle current from vdd, en low, no carrier | 0.336 mA | 0.517 mA (ff_cold) |
 | idle current from vddpa, en low, no carrier | 2.7 nA | 13.6 nA (ss_hot) |
-| current from vdd, en low, 0 dBm carrier at rfin | 0.191 mA | 0.243 mA (ff_cold) |
+| current from vdd, en low, 0 dBm carrier at rfin | 0.205 mA | 0.255 mA (ff_cold) |
 
-## Results
+## Performance at each corner
 
-The table gives every row of the specification and the project's own rows. The limits and corners are in signoff/eskdualbandpa.limits.toml and the project's rows in signoff/eskdualbandpa.toml. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). Unless the row says otherwise, each figure comes from `signoff run signoff/eskdualbandpa.toml` (run of 2026-12-23) with pa_core from its extraction and the other blocks from their schematics. The model rows compare the model with the same transistors.
+The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), with vdd and vddpa together and 0 dBm in.
 
-| row | bench.figure | limit | tt | worst (corner) | source |
-|---|---|---|---|---|---|
-| function_tt_900 | pa_900.pout_dbm | at least 14 dBm | 16.18 | | extracted pa_core |
-| function_tt_1800 | pa_1800.pout_dbm | at least 13 dBm | 15.84 | | extracted pa_core |
-| pout_900 | pa_900.pout_dbm | at least 14 dBm | 16.18 | 14.33 (ss_hot) | extracted pa_core |
-| pout_1800 | pa_1800.pout_dbm | at least 13 dBm | 15.84 | 14.41 (ss_hot) | extracted pa_core |
-| de_900 | pa_900.drain_eff_pct | at least 30% | 48.44 | 41.33 (ss_hot) | extracted pa_core |
-| de_1800 | pa_1800.drain_eff_pct | at least 20% | 44.58 | 39.75 (ss_hot) | extracted pa_core |
-| de_1800_stretch | pa_1800.drain_eff_pct | at least 30% at tt | 44.58 | | extracted pa_core |
-| shunt_ratio | shunt_cap.ratio | 1.8 to 2.2 | 1.954 | 1.855 (ff_cold), 2.134 (ss_cold) | extracted pa_core |
-| shunt_ratio_core | shunt_cap.ratio, pa_core alone | 1.8 to 2.2 | 1.954 | 1.855 (ff_cold), 2.134 (ss_cold) | extracted pa_core, `signoff run signoff/pa_core.toml` |
-| vdg_hv_900 | pa_900.vdg_hv_max_v | at most 5.5 V | 2.793 | 3.248 (ff_cold) | extracted pa_core |
-| vdg_hv_1800 | pa_1800.vdg_hv_max_v | at most 5.5 V | 3.691 | 4.109 (ff_cold) | extracted pa_core |
-| vpair_lv_900 | pa_900.vpair_lv_max_v | at most 1.98 V | 1.870 | 1.961 (ff_cold) | extracted pa_core |
-| vpair_lv_1800 | pa_1800.vpair_lv_max_v | at most 1.98 V | 1.871 | 1.963 (ff_cold) | extracted pa_core |
-| pdc_900 | pa_900.pdc_total_mw | at most 200 mW at tt | 103.1 | | extracted pa_core |
-| pdc_1800 | pa_1800.pdc_total_mw | at most 200 mW at tt | 120.8 | | extracted pa_core |
-| shunt_ratio_mismatch | shunt_cap.ratio, 16 samples at tt | 1.8 to 2.2 | 1.9534 to 1.9537 | | extracted pa_core |
-| pout_900_mismatch | pa_900.pout_dbm, 4 samples at tt | at least 14 dBm | 16.16 to 16.18 | | extracted pa_core |
-| pout_1800_mismatch | pa_1800.pout_dbm, 4 samples at tt | at least 13 dBm | 15.81 to 15.83 | | extracted pa_core |
-| input_loop_stability | input_loop.phase_margin_deg | at least 45 deg | 92.4 | 84.3 (ss_cold) | extracted pa_core |
-| input_startup | startup.settle_ns | at most 1000 ns | 14.4 | 137 (ss_cold) | extracted pa_core |
-| model_900 | model.pout_error_900_db | at most 1 dB at tt | 0.514 | | model against extracted pa_core |
-| model_1800 | model.pout_error_1800_db | at most 1 dB at tt | 0.037 | | model against extracted pa_core |
-| zvs_900 | pa_900.von_ratio | at most 0.25 at tt | 0.483, unmet | | extracted pa_core |
-| zvs_1800 | pa_1800.von_ratio | at most 0.25 at tt | 0.851, unmet | | extracted pa_core |
-| technique_900 | technique.gain_900_pts | at least 3 points at tt | 6.84 | | extracted pa_core |
-| technique_1800 | technique.gain_1800_pts | at least 3 points at tt | 22.62 | | extracted pa_core |
-| vdg_hv_drive_stop | pa_stop.vdg_hv_max_v | at most 5.5 V | 3.786 | 4.109 (ff_cold) | extracted pa_core |
-| vpair_lv_drive_stop | pa_stop.vpair_lv_max_v | at most 1.98 V | 1.876 | 1.967 (ff_cold) | extracted pa_core |
-| vdg_hv_sequence | pa_sequence.vdg_hv_max_v | at most 5.5 V | 3.045 | 3.501 (ff_cold) | extracted pa_core |
-| vpair_lv_sequence | pa_sequence.vpair_lv_max_v | at most 1.98 V | 1.878 | 1.963 (ff_cold) | extracted pa_core |
-| pout_900_low_drive | pa_drive_range.pout_900_low_dbm | at least 14 dBm at ss_hot and ss_cold | | 14.31 (ss_hot) | extracted pa_core |
-| pout_1800_low_drive | pa_drive_range.pout_1800_low_dbm | at least 13 dBm at ss_hot and ss_cold | | 14.33 (ss_hot) | extracted pa_core |
-| vdg_hv_high_drive | pa_drive_range.vdg_hv_max_v | at most 5.5 V at ff_cold | | 4.101 (ff_cold) | extracted pa_core |
-| vpair_lv_high_drive | pa_drive_range.vpair_lv_max_v | at most 1.98 V at ff_cold | | 1.964 (ff_cold) | extracted pa_core |
+| corner | Pout, 900 MHz | drain efficiency, 900 MHz | Pout, 1.8 GHz | drain efficiency, 1.8 GHz |
+|---|---|---|---|---|
+| tt | 16.09 dBm | 47.9% | 15.64 dBm | 40.7% |
+| ss_hot | 14.26 dBm | 40.6% | 14.12 dBm | 35.7% |
+| ss_cold | 15.22 dBm | 48.9% | 15.03 dBm | 42.5% |
+| ff_cold | 17.70 dBm | 54.7% | 16.56 dBm | 43.4% |
 
-Two rows are unmet. zvs_900 and zvs_1800 ask the switch to turn on with the drain under a quarter of its peak, at tt. With this stack the optimum Class-E load is about 12 ohm in both bands, and every network that met the switching rows lost the Pout rows at ss_hot. The three attempts are in the failure note "Near-zero-voltage switching costs the Pout rows at ss_hot", and both rows stand in signoff/pending with their best figures.
+The total DC power at tt is 103.6 mW at 900 MHz and 127.2 mW at 1.8 GHz. Four mismatch samples at tt give 16.08 to 16.10 dBm at 900 MHz and 15.61 to 15.66 dBm at 1.8 GHz.
+
+## Specification
+
+Every row of the specification and every row of the project's own is met at every corner it names, except the two switching-point rows at the end. The limits and corners are in `signoff/eskdualbandpa.limits.toml`, and the project's rows in `signoff/eskdualbandpa.toml`.
+
+| parameter | condition | limit | typical (tt) | worst (corner) |
+|---|---|---|---|---|
+| output power, 900 MHz | 0 dBm in | at least 14 dBm | 16.09 dBm | 14.26 dBm (ss_hot) |
+| output power, 1.8 GHz | 0 dBm in | at least 13 dBm | 15.64 dBm | 14.12 dBm (ss_hot) |
+| drain efficiency, 900 MHz | 0 dBm in | at least 30% | 47.9% | 40.6% (ss_hot) |
+| drain efficiency, 1.8 GHz | 0 dBm in | at least 20% | 40.7% | 35.7% (ss_hot) |
+| drain efficiency, 1.8 GHz, stretch | tt | at least 30% | 40.7% | |
+| shunt capacitance ratio, C_sh,L over C_sh,H | drain over its swing in each band | 1.8 to 2.2 | 1.973 | 1.870 (ff_cold), 2.149 (ss_cold) |
+| shunt capacitance ratio under mismatch | 16 samples at tt | 1.8 to 2.2 | 1.9732 to 1.9737 | |
+| drain-gate peak, g5v0d10v5, 900 MHz | 1.89 V at ff_cold | at most 5.5 V | 2.67 V | 3.07 V (ff_cold) |
+| drain-gate peak, g5v0d10v5, 1.8 GHz | same | at most 5.5 V | 3.62 V | 3.99 V (ff_cold) |
+| peak across any pair of a 1.8 V device, 900 MHz | same | at most 1.98 V | 1.865 V | 1.957 V (ff_cold) |
+| peak across any pair of a 1.8 V device, 1.8 GHz | same | at most 1.98 V | 1.867 V | 1.953 V (ff_cold) |
+| total DC power, 900 MHz | tt | at most 200 mW | 103.6 mW | |
+| total DC power, 1.8 GHz | tt | at most 200 mW | 127.2 mW | |
+| phase margin of the input loop | loaded by the driver | at least 45 deg | 92.4 deg | 84.3 deg (ss_cold) |
+| start-up of the self-biased input | after the supply ramp | at most 1000 ns | 14 ns | 140 ns (ss_cold) |
+| model Pout against the transistors, 900 MHz | tt | at most 1 dB | 0.23 dB | |
+| model Pout against the transistors, 1.8 GHz | tt | at most 1 dB | 0.11 dB | |
+| output power at -3 dBm in, 900 MHz | ss_hot and ss_cold | at least 14 dBm | | 14.25 dBm (ss_hot) |
+| output power at -3 dBm in, 1.8 GHz | ss_hot and ss_cold | at least 13 dBm | | 14.03 dBm (ss_hot) |
+| drain-gate peak at +3 dBm in | both bands, ff_cold | at most 5.5 V | | 3.99 V (ff_cold) |
+| peak across a 1.8 V pair at +3 dBm in | both bands, ff_cold | at most 1.98 V | | 1.959 V (ff_cold) |
+| drain-gate peak through a drive stop and en falling | eight phases each, 1.8 GHz | at most 5.5 V | 3.73 V | 4.00 V (ff_cold) |
+| peak across a 1.8 V pair, same | same | at most 1.98 V | 1.874 V | 1.958 V (ff_cold) |
+| drain-gate peak through supply ramps and en under the carrier | ramps of 100 ns and 10 us | at most 5.5 V | 2.97 V | 3.37 V (ff_cold) |
+| peak across a 1.8 V pair, same | same | at most 1.98 V | 1.867 V | 1.954 V (ff_cold) |
+| efficiency gained by M3's right state, 900 MHz | tt | at least 3 points | 4.05 points | |
+| efficiency gained by M3's right state, 1.8 GHz | tt | at least 3 points | 23.2 points | |
+| switching point, 900 MHz (von_ratio) | tt | at most 0.25 | 0.567, unmet | |
+| switching point, 1.8 GHz (von_ratio) | tt | at most 0.25 | 0.937, unmet | |
+
+The switching-point rows ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 and 7.8 ohm for the extracted shunt capacitance, and every network that met these rows lost the output-power rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" has the three attempts, and both rows stand in signoff/pending with their figures.
 
 ## Limits of use
 
@@ -109,16 +117,16 @@ These are the largest stresses that the benches found, each at its worst corner.
 
 | condition | peak drain-gate, g5v0d10v5 (limit 5.5 V) | peak pair, 1.8 V devices (limit 1.98 V) | bench |
 |---|---|---|---|
-| +3 dBm input, both bands | 4.10 V (ff_cold) | 1.964 V (ff_cold) | pa_drive_range |
-| wrong band setting, 0 dBm | 4.43 V (ff_cold) | 1.959 V (ff_cold) | crossings, see doc/crossings.md |
-| vdd ramps of 100 ns and 10 us with vddpa present, en toggled under the carrier | 3.50 V (ff_cold) | 1.963 V (ff_cold) | pa_sequence |
-| drive stopped or en falling at any phase, 1.8 GHz | 4.11 V (ff_cold) | 1.967 V (ff_cold) | pa_stop |
+| +3 dBm input, both bands | 3.99 V (ff_cold) | 1.959 V (ff_cold) | pa_drive_range |
+| wrong band setting, 0 dBm | 4.22 V (ff_cold) | 1.959 V (ff_cold) | crossings, see doc/crossings.md |
+| vdd ramps of 100 ns and 10 us with vddpa present, en toggled under the carrier | 3.37 V (ff_cold) | 1.954 V (ff_cold) | pa_sequence |
+| drive stopped or en falling at any phase, 1.8 GHz | 4.00 V (ff_cold) | 1.958 V (ff_cold) | pa_stop |
 
-Keep the input at or below +3 dBm, because the input level above that is not simulated. Below -3 dBm the output is not held to the specification. The driver keeps switching g1 rail to rail down to the threshold that the model bench finds (at tt -24.5 dBm at 900 MHz and -15.0 dBm at 1.8 GHz, and at worst -6.7 dBm at 1.8 GHz, ss_cold, from `make sweep`). A wrong band setting does not harm the stage at 0 dBm, but its output is not specified.
+Keep the input at or below +3 dBm, because the input level above that is not simulated. Below -3 dBm the output is not held to the specification. The driver keeps switching g1 rail to rail down to the threshold that the model bench finds (at tt -24.5 dBm at 900 MHz and -15.0 dBm at 1.8 GHz, and at worst -6.6 dBm at 1.8 GHz and ss_cold, from `make sweep` at commit 3d1c15e). A wrong band setting does not harm the stage at 0 dBm, but its output is not specified.
 
 ## Curves
 
-Pout and drain efficiency against vddpa, from the model (lines, every corner) with the transistor points at 1.71, 1.8 and 1.89 V (markers, tt, vdd and vddpa together). Made by `make sweep` and `make datasheet`.
+Pout and drain efficiency against vddpa, from the model (lines, every corner) with the transistor points at 1.71, 1.8 and 1.89 V (markers, tt, vdd and vddpa together). Made by `make sweep` and `make datasheet` at commit 3d1c15e.
 
 ![Pout and drain efficiency against supply, 900 MHz](datasheet_supply_900.png)
 ![Pout and drain efficiency against supply, 1.8 GHz](datasheet_supply_1800.png)
@@ -140,40 +148,103 @@ The drain and g1 in each band, at tt, from the transistors.
 
 model/eskdualbandpa_model.sv is a real-number SystemVerilog model, run in Verilator. It maps band, en, the input level (dBm into 50 ohm) and vddpa to Pout (dBm) and the power stage's DC current (mA).
 
-The model solves the drain of a Class-E stage in periodic steady state. The switch is a conductance g(t), on for the duty cycle D of each period, that follows the stack's law i = Isat tanh(v / (Ron Isat)). The band's C_sh sits in parallel, vddpa feeds the drain through R_dc, and the load network presents Z(k w) at each harmonic k from 1 to 12. At each harmonic the drain voltage V(k) satisfies
+The model solves the drain of a Class-E stage in periodic steady state. The switch is a conductance g(t), on for the duty cycle D of each period, that follows the stack's law
 
-    sum over m of G(k - m) V(m) + (j k w C_sh + Y(k)) V(k) = Y(0) vddpa d(k)
+    i = (v / Ron) (1 + lambda v) / (1 + (v / (Ron Isat))^n)^(1/n)
 
-where G(n) are the Fourier coefficients of g(t), Y(k) = 1 / Z(k w), Y(0) = 1 / R_dc and d(k) is 1 at k = 0 and 0 elsewhere. Because g(t) depends on the drain voltage, the model relaxes it over 40 solves. The fundamental into the network is P1 = 2 |V(1)|^2 Re Y(1), Pout is P1 less the network's loss at the carrier, and the stage current is Y(0) (vddpa - V(0)). With en low, or an input under the band's threshold, there is no carrier and the stage draws its idle current.
+with Ron, Isat, the knee exponent n and lambda fitted to a DC sweep of the stack. The band's shunt admittance S(k) sits in parallel, vddpa feeds the drain through R_dc, and the load network presents Z(k w) at each harmonic k from 1 to 12. At each harmonic the drain voltage V(k) satisfies
+
+    sum over m of G(k - m) V(m) + (S(k) + Y(k)) V(k) = Y(0) vddpa d(k)
+
+where G(n) are the Fourier coefficients of g(t), Y(k) = 1 / Z(k w), Y(0) = 1 / R_dc and d(k) is 1 at k = 0 and 0 elsewhere. In the 900 MHz band, where M3 is on, S(k) = j k w (C_sh - C3) + j k w C3 / (1 + j k w C3 R3), so C3 reaches the drain through M3's on-resistance R3. In the 1.8 GHz band S(k) = j k w C_sh. Because g(t) depends on the drain voltage, the model relaxes it over 40 solves. The fundamental into the network is P1 = 2 |V(1)|^2 Re Y(1), Pout is P1 less the network's loss at the carrier, and the stage current is Y(0) (vddpa - V(0)). With en low, or an input under the band's threshold, there is no carrier and the stage draws its idle current.
 
 With an ideal switch, harmonics left open and Sokal's load, these equations give Sokal's Pout of 0.5768 V^2 / R, which the testbench checks within 0.05 dB (N. O. Sokal, "Class-E RF Power Amplifiers", QEX, Jan/Feb 2001). Sokal's closed-form finite-Q design equations need a loaded Q above about 1.79, while this network presents Q_out of 0.6 to 0.8, so the model solves the same drain equations at the network's own harmonic impedances.
 
-The model bench (`signoff sim signoff/eskdualbandpa.toml model --corner tt`) takes every parameter from block simulations at the same corner and writes them to model_params.svh in its run folder:
+The model bench (`signoff sim signoff/eskdualbandpa.toml model --corner tt`) takes every parameter from block simulations at the same corner and writes them to model_params.svh in its run folder. The tt values below come from `make sweep` at commit 3d1c15e.
 
 | parameter | block simulation | tt |
 |---|---|---|
-| Ron, stack on at 50 mV | pa_core, benches/model_stack.sp | 2.83 ohm |
-| Isat, stack current with the drain at vdd | pa_core, benches/model_stack.sp | 155 mA |
-| idle current, stack off with the drain at vdd | pa_core, benches/model_stack.sp | 2.7 nA |
-| C_sh, 900 MHz (M3 on) and 1.8 GHz (M3 off) | pa_core with bias_buffer, benches/shunt_cap.sp | 4.14 and 2.12 pF |
-| Z at the drain, harmonics 1 to 12, and R_dc | output_network and c2_switch with bias_buffer, AC, benches/model_network.sp | 16.4 + j18.2 and 43.9 + j17.8 ohm at the carriers |
+| switch law, Ron, Isat, n and lambda | pa_core with g1 at vdd, drain swept from 0 to 1.25 vdd, benches/model_stack.sp | 2.87 ohm, 154 mA, 1.93, 0.023 per V, within 3.5% of the sweep |
+| idle current, stack off with the drain at vdd | same | 2.7 nA |
+| C3 and M3's on-resistance | pa_core, AC in both band states, benches/model_switch.sp | 3.09 pF and 2.41 ohm |
+| C_sh, 900 MHz (M3 on) and 1.8 GHz (M3 off) | pa_core with bias_buffer over each band's own drain range, benches/shunt_cap.sp | 4.77 and 2.44 pF |
+| drain range of each band | pa_900 and pa_1800 at the same corner | 0.22 to 3.99 V and 0.22 to 4.15 V |
+| Z at the drain, harmonics 1 to 12, and R_dc | output_network and c2_switch with bias_buffer, AC, benches/model_network.sp | 16.4 + j18.2 and 43.9 + j17.8 ohm at the carriers, 0.50 ohm |
 | network loss at the carrier | same | 1.02 and 0.74 dB |
-| g1 duty cycle at 0 dBm | bias_buffer and pa_driver loaded by pa_core, benches/model_driver.sp | 0.498 and 0.522 |
+| g1 duty cycle at 0 dBm | bias_buffer and pa_driver loaded by pa_core fed through Re Z at the carrier, benches/model_driver.sp | 0.498 and 0.522 |
 | input threshold, the lowest level at which g1 swings rail to rail | same, by bisection | -24.5 and -15.0 dBm |
 
-The bench then runs the whole circuit in both bands at the same corner and prints the model's error. The model row is bound at tt. `make sweep` runs the same bench at every corner and gives:
+The bench then runs the whole circuit in both bands at the same corner and prints the model's Pout and drain-efficiency errors. The model rows are bound at tt. `make sweep` runs the same bench at every corner:
 
-| corner | 900 MHz model | 900 MHz transistors | error | 1.8 GHz model | 1.8 GHz transistors | error |
-|---|---|---|---|---|---|---|
-| tt | 16.69 | 16.18 | 0.51 dB | 15.80 | 15.84 | 0.04 dB |
-| ss_hot | 15.17 | 14.33 | 0.84 dB | 14.60 | 14.41 | 0.19 dB |
-| ss_cold | 15.93 | 15.33 | 0.60 dB | 15.51 | 15.26 | 0.24 dB |
-| ff_cold | 17.98 | 17.79 | 0.19 dB | 16.36 | 16.68 | 0.32 dB |
+| corner | 900 MHz Pout, model | transistors | error | efficiency, model | transistors | error | 1.8 GHz Pout, model | transistors | error | efficiency, model | transistors | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 16.33 dBm | 16.09 dBm | 0.23 dB | 50.2% | 47.9% | 2.3 pts | 15.53 dBm | 15.64 dBm | 0.11 dB | 39.9% | 40.7% | 0.9 pts |
+| ss_hot | 14.62 dBm | 14.26 dBm | 0.36 dB | 43.4% | 40.6% | 2.8 pts | 14.20 dBm | 14.12 dBm | 0.09 dB | 36.8% | 35.7% | 1.1 pts |
+| ss_cold | 15.53 dBm | 15.22 dBm | 0.31 dB | 50.4% | 48.9% | 1.5 pts | 15.18 dBm | 15.03 dBm | 0.16 dB | 41.0% | 42.5% | 1.5 pts |
+| ff_cold | 17.77 dBm | 17.70 dBm | 0.07 dB | 57.0% | 54.7% | 2.3 pts | 16.23 dBm | 16.56 dBm | 0.33 dB | 43.1% | 43.4% | 0.3 pts |
 
-The model reads 0.2 to 0.8 dB high at 900 MHz at every corner. Its figures are a guide to trends over supply and input level, and the transistor rows remain the reference.
+The model reads drain efficiency up to 3 points high at 900 MHz, because it has one node where the stack has two. The failure note "The model reads drain efficiency about 3 points high at 900 MHz" gives the analysis. Its figures are a guide to trends over supply and input level, and the transistor rows remain the reference.
 
 ## Layout
 
-pa_core covers 326 x 102 um. `layout/pa_core.tcl` draws it from the kit's device generators with M2 stacked on M1 in six columns, M3 beside the C3 bank, C3 as nine equal MIM units with a dummy at each end, and the cascode decoupling and M3's gate bypass above. `signoff run signoff/pa_core.toml` finds no DRC error and an LVS match.
+pa_core covers 312.0 x 141.1 um (44,020 um^2). `layout/pa_core.tcl` draws it from the kit's device generators. From the bottom edge up, it holds the ground bus, the g1 strap, six columns of M1 with M2 stacked directly above, the cascode-gate rail, the row of cascode decoupling, and the upper half with C3, M3 and M3's gate bypass. C3 is ten equal MIM units in a row with a dummy at each end, centred over the strap that joins their top plates to the drain bus. M3 is six equal units in a row above C3. Every MOS unit's guard ring carries metal1 all round and is tied to the ground sheets at both side walls. `signoff run signoff/pa_core.toml` at commit 3d1c15e finds no DRC error and an LVS match.
 
 ![pa_core layout](pa_core_layout.png)
+
+| port | layer and place |
+|---|---|
+| drain | metal5, both side edges, on a metal4 and metal5 bus over the M2 row |
+| g1 | metal2, the centre of the bottom edge, a 10 um metal1 and metal2 feed into the g1 strap |
+| vss | metal4, the bottom edge under each column, where the level above takes ground along the whole edge |
+| vdd | metal2, left edge, into the cascode gate resistor |
+| g3 | metal2, right edge, into M3's gate resistor |
+| vb3 | metal2, left edge, into the C3-M3 bias resistor |
+
+The probed inner nets cg, mid, n3 and gate3 are labelled on the rail, the mid tie, the n3 bus and the M3 gate rail.
+
+### Straps
+
+The extraction carries capacitance only, so the wiring is drawn for negligible resistance and `make layout` prints each strap's resistance and current density from the drawn geometry. It stops if any strap or via row is over the kit's electromigration limit (sky130_fd_sc_hd__nom.tlef, average at 90 C). The straps are sized for the stack's 60 mA DC and 150 mA peak, for M1's gate current of 90 mA peak, and for C3's 60 mA peak. The main ones from the run at commit 3d1c15e are:
+
+| strap | layers | R (ohm) | current (mA) | kit's limit (mA) |
+|---|---|---|---|---|
+| g1 feed, 10 um | metal1 and metal2 | 0.041 | 90 peak | 122 RMS |
+| g1 strap, 8 um, one column | metal1 and metal2 | 0.371 | 45 peak | 98 RMS |
+| cascode-gate rail, 10 um, one column | metal2 | 0.594 | 40 peak | 61 RMS |
+| drain bus, 10.2 um, one column | metal4 and metal5 | 0.083 | 30 DC, 75 peak | 173 average, 380 RMS |
+| mid sheet, one column | metal3 | 0.010 | 10 DC, 25 peak | 185 average, 404 RMS |
+| M1 source riser, one column | metal3 | 0.016 | 10 DC, 25 peak | 194 average, 426 RMS |
+| ground bus, 6 um, one column | metal3 and metal4 | 0.186 | 30 DC, 75 peak | 82 average, 179 RMS |
+| side riser, bus to the decoupling strap | metal3 to metal5 | 0.146 | 50 peak | 179 RMS under the drain bus |
+| decoupling ground plane, edge to centre | metal5 | 0.076 | 20 peak | 1256 RMS |
+| C3 strap, drain bus to the bank | metal5 | 0.136 | 60 peak | 313 RMS |
+| n3 bus, centre to end | metal3 | 0.677 | 30 peak | 75 RMS |
+| M2 drain via3 and via4, one column | 264 and 84 cuts | | 10 DC | 127 and 209 |
+| M1 and M2 band via1, one column | 140 to 145 cuts | | 10 DC | 41 to 42 |
+
+Each strip of the stack's units carries metal1 over 80% of its length from its own band's end, which keeps the coupling between strips of opposite nets lower than full cover would. The strip's uncovered end of length u reaches its metal through li1 (12.8 ohm/sq, 0.17 um wide) and adds 12.8 u^3 / (3 W^2 0.17) ohm to a strip of width W. For the stack's 5 um strips (u = 1 um) that is 1.0 ohm a strip, and over 168 strips on each of the stack's four sides 0.024 ohm in series with the stack. For M3's 10 um strips it is 0.05 ohm in series with M3's 2.7 ohm.
+
+`make wires` runs pa_900 and pa_1800 at ss_hot with every strap as a resistor ladder over the six columns. At commit 3d1c15e Pout moved by -0.076 dB (900 MHz, 14.184 dBm with the straps) and -0.057 dB (1.8 GHz, 14.053 dBm), so both Pout rows stay met with the wiring's resistance in.
+
+### Area
+
+The drawn core covers 44,020 um^2. `python3 scripts/area.py --core-um2 44020` at commit 3d1c15e estimates the other blocks from their schematics, with each device's footprint as drawn in pa_core (guard rings and MIM spacing included) and 25% more for wiring. The coils, the choke and the bondwires are off chip.
+
+| block | area (um^2) |
+|---|---|
+| pa_core, drawn | 44,020 |
+| bias_buffer | 15,330 |
+| pa_driver, most of it the 360 pF of decoupling | 238,600 |
+| c2_switch | 20,220 |
+| output_network, C2 | 7,140 |
+| whole IP | 325,300 (0.33 mm^2) |
+
+## Not signed off
+
+- The release run (`signoff run signoff/eskdualbandpa.toml --release` at commit 48c2a4e) ends "SIGNOFF FAIL eskdualbandpa (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals", because zvs_900 and zvs_1800 stand open.
+- The 1.95 V aim for every 1.8 V pair at ff_cold is missed by 3 to 10 mV (signoff/pending, vpair_margin_ff_cold). The specification's 1.98 V limit is met.
+- The kit's antenna and density rules are not run on pa_core. The DRC run checks every other rule.
+- Wire resistance is not extracted, because Magic's RC extraction of pa_core is too large to simulate. The strap report and `make wires` stand in for it.
+- Only pa_core is drawn. The other blocks are judged as schematics with estimated wire loads, and their area is an estimate.
+- Harmonics are not filtered, and no row bounds them. The behaviour into a mismatched load is not simulated.
+- The crossings of process, passives, supply and temperature run outside CI (`make crossings`, doc/crossings.md). At the two crossings with hot transistors and low MIM the shunt ratio is about 1.84, inside the row's limit but closer than 0.05 to it.

@@ -12,3 +12,5 @@ Four problems came up:
 
 ## Fix
 The script deletes each device cell before it generates it. Each strip's metal1 covers only the 40% of the strip under its own strap band (generator options viadrn and viasrc), which cut drain to mid to 118 fF and n3 to vss to 174 fF, and the drain bus is metal4 over the M2 drain band. A metal2 strap joins the six mid nets. The C3 bank keeps 1.2 um between units and dummies and 2 um between capacitor rows. The wiring still adds about 0.4 pF at the drain, so C3 was re-centred on the extraction (nine units of 11.7 um).
+
+These are the figures of the first layout, which has since been redrawn for its wiring's resistance (see the note on the first drawn core's wiring).
