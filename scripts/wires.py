@@ -121,10 +121,10 @@ def ladder(straps, ports, devices, wiring):
             for k in range(count):
                 mapping = ({"mid": f"mid2_{k}", "cg": node("cg", k), "drain": f"drain_{k}"} if hv else
                            {"mid": node("mid", k), "g1": f"gate1_{k}", "vss": f"vss_{k}"})
-                mapped = [mapping.get(node, node) for node in nodes[:3]] + nodes[3:]
+                mapped = [mapping.get(net, net) for net in nodes[:3]] + nodes[3:]
                 lines.append(f"{name}_{k} {' '.join(mapped + rest)}")
         elif model.endswith("g5v0d10v5"):
-            lines.append(f"{name} {' '.join(['vss_m3' if node == 'vss' else node for node in nodes[:3]] + nodes[3:] + rest)}")
+            lines.append(f"{name} {' '.join(['vss_m3' if net == 'vss' else net for net in nodes[:3]] + nodes[3:] + rest)}")
         elif nodes == ["cg", "vss"]:
             column = column_of(next(decaps), straps)
             resistor(node("cg", column), f"cg_decap{name}", straps["cg_decap_ohm"])
