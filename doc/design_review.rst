@@ -202,7 +202,7 @@ Rows 25, 26 and 34 (the harmonics, a fourth attempt at the switching rows, and t
      - CI on a fresh machine
      - ``.ci/run`` sources .ci/python.sh, which falls back to a virtual environment under build/ when pip refuses and puts it first on PATH.
      - ``.ci/run`` on two clean clones
-     - Fixed. On a clean clone at commit 48c2a4e with an empty HOME and the usual PATH, ``.ci/run`` passed in 728 s. The README records the run with only the system's python3 on PATH.
+     - Fixed. On two clean clones at commit dbef6c1 with an empty HOME, ``.ci/run`` passed in 604 s with the usual PATH and in 538 s with only the system's python3 on PATH, where pip refused and the run built build/venv.
    * - 33
      - The datasheet gave no harmonics, no behaviour into a mismatched load, no Pout and efficiency per corner, no area or pad map, and did not list what is not signed off. Its runs were named by date, and 19 commits shared that date.
      - integrator

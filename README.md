@@ -25,7 +25,7 @@ You need ngspice, Magic, netgen and Verilator 5, the sky130A PDK under `$PDK_ROO
 | command | what it prints | time on 8 cores |
 |---|---|---|
 | `make sim` | pa_core's strap report, then Pout, drain efficiency, DC power, the stress figures and the switching point of pa_900 and pa_1800 at tt, each with the rows it meets or misses | 90 s on a fresh clone |
-| `make test` | the pytest tests, the model's testbench, pa_core's DRC, LVS and extraction, then a sign-off run of each configuration in `signoff/`, ending with a SIGNOFF line for each | 12 minutes |
+| `make test` | the pytest tests, the model's testbench, pa_core's DRC, LVS and extraction, then a sign-off run of each configuration in `signoff/`, ending with a SIGNOFF line for each | 9 to 10 minutes |
 
 `make sim` builds the layout and the extraction that it needs, and it runs both benches even when a row is missed. It fails only when a bench prints no figures. The times are from a fresh clone at commit 48c2a4e with an empty HOME, and from the CI run below.
 
@@ -147,7 +147,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `make sizing` | characterises the stack and reports the network and the whole circuit on the extracted core (`scripts/classe.py`, whose `--tune` searches the network) |
 | `make crossings` | runs the crossings and rewrites `doc/crossings.md` |
 
-`.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`. Where pip refuses to install into the system's python3 (Debian's externally managed Python), it installs pytest and NumPy into a virtual environment under `build/venv` and puts it first on PATH for the rest of the run. On a clean clone at commit 48c2a4e, with an empty HOME and the usual PATH (whose python3 is a pyenv Python that pip installs into), `.ci/run` took 728 s on 8 cores, of which `make test` took 721 s. It ended SIGNOFF OPEN for eskdualbandpa, with only zvs_900 and zvs_1800 open, and SIGNOFF PASS for pa_core.
+`.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`. Where pip refuses to install into the system's python3 (Debian's externally managed Python), it installs pytest and NumPy into a virtual environment under `build/venv` and puts it first on PATH for the rest of the run. Two clean clones at commit dbef6c1 were run with an empty HOME. With the usual PATH, whose python3 is a pyenv Python that pip installs into, `.ci/run` took 604 s on 8 cores, of which `make test` took 599 s. With only the system's python3 on PATH (`env -i PATH=/usr/local/bin:/usr/bin:/bin`), pip refused, the run built `build/venv` and took 538 s, of which `make test` took 524 s. Both ended SIGNOFF OPEN for eskdualbandpa, with only zvs_900 and zvs_1800 open, and SIGNOFF PASS for pa_core.
 
 `signoff run signoff/eskdualbandpa.toml --release` at commit 48c2a4e ends with the line below, because zvs_900 and zvs_1800 stand open and a release admits no open item unless its row carries an out_of_reach record:
 
