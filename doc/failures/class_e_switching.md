@@ -4,7 +4,7 @@
 You can tune the network so that the switch turns on near zero drain voltage in either band, but not while Pout at ss_hot stays above the specification's 14 dBm (900 MHz) and 13 dBm (1.8 GHz). The zvs_900 and zvs_1800 rows (von_ratio at most 0.25 at tt) therefore stay open. The landed network is the best one found that meets every binding row, and you will find it in signoff/pending with its von_ratio.
 
 ## Cause
-The switch loss of a Class-E stage is set by the stack's Ron times its shunt capacitance, and is about 1.365 Ron / R at the optimum R. When the attempts below were made, the 1680 um stack's shunt capacitance on the schematic was 3.3 pF and 1.7 pF for the two states of C3, so the optimum R was 12 to 13 ohm in both bands. At that R the switch alone loses 30 to 36% at tt and over 40% at ss_hot, and the L-match to 50 ohm and L2 lose another 30 to 40% in coils of Q = 10. On the redrawn core's extraction the shunt capacitance is 4.79 and 2.42 pF at tt (shunt_cap), and Sokal's equations put the optimum at 8.1 ohm (900 MHz, Q_out 2) and 7.8 ohm (1.8 GHz, Q_out 4) with an ideal choke, which moves the region further from what the Pout rows allow.
+The switch loss of a Class-E stage is set by the stack's Ron times its shunt capacitance, and is about 1.365 Ron / R at the optimum R. When the attempts below were made, the 1680 um stack's shunt capacitance on the schematic was 3.3 pF and 1.7 pF for the two states of C3, so the optimum R was 12 to 13 ohm in both bands. At that R the switch alone loses 30 to 36% at tt and over 40% at ss_hot, and the L-match to 50 ohm and L2 lose another 30 to 40% in coils of Q = 10. On the redrawn core's extraction the shunt capacitance is 4.79 and 2.42 pF at tt (shunt_cap at commit 3d1c15e), and Sokal's equations put the optimum at 8.1 ohm (900 MHz, Q_out 2) and 7.8 ohm (1.8 GHz, Q_out 4) with an ideal choke, which moves the region further from what the Pout rows allow.
 
 Note also that the stack's charge is strongly nonlinear. Near zero drain voltage the capacitance is several times its mean, so the last volt before turn-on discharges slowly and the drain reaches zero only with R at or below the optimum. If you narrow the stack, R rises and the coil losses fall, but the same Ron x C sets the switch loss and Pout falls with 1/R.
 

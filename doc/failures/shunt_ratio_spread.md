@@ -1,7 +1,7 @@
 # The shunt ratio spreads wider than the window's inner part
 
 ## Symptom
-On the redrawn core the shunt ratio spans about 0.31 over the four corners and the five crossings together (1.84 at ff_hot_low and ss_hot_rc_low to 2.15 at ss_cold). The window that keeps 0.05 from each end of 1.8 to 2.2 is only 0.30 wide, so no choice of C3 holds every corner and every crossing inside it.
+On the redrawn core the shunt ratio spans about 0.31 over the four corners and the five crossings together, from 1.835 at ss_hot_rc_low to 2.149 at ss_cold (`signoff run signoff/eskdualbandpa.toml` and `make crossings` at commit 3d1c15e). The window that keeps 0.05 from each end of 1.8 to 2.2 is only 0.30 wide, so no choice of C3 holds every corner and every crossing inside it.
 
 ## Cause
 C3 is MIM, and the kit's MIM corners move its capacitance by about 13% (2.0 fF/um^2 by 11.5%, and the plate edge by 0.095 um), while the rest of the shunt capacitance is the stack's junction and channel charge, which does not follow them. The ratio moves by about 0.55 times the relative change of C3 against the junctions, so the MIM corners alone spread it by about 0.26. Hot junctions lower it by a further 0.03 to 0.05.
