@@ -185,12 +185,16 @@ proc ring_corners {u} {
 }
 
 # Generate the unit devices
-# Every strip carries metal1 over its whole length, and every guard ring carries metal1 all round.
+# Every guard ring carries metal1 all round, and each strip carries it over the cover (in percent)
+# from its own band's end.
 puts "pa_core: generating unit devices"
 set ring {viagb 90 viagt 90 viagl 100 viagr 100}
-device pa_core_m1 sky130_fd_pr__nfet_01v8 [dict merge {w 5 l 0.15 nf 56 viadrn +80 viasrc -80} $ring]
-device pa_core_m2 sky130_fd_pr__nfet_g5v0d10v5 [dict merge {w 5 l 0.5 nf 56 botc 0 viadrn +80 viasrc -80} $ring]
-set m3_bbox [device pa_core_m3 sky130_fd_pr__nfet_g5v0d10v5 [dict merge {w 10 l 0.5 nf 26 botc 0 viadrn -80 viasrc +80} $ring]]
+set cover 80
+set top_cover [list viadrn +$cover viasrc -$cover]
+set bottom_cover [list viadrn -$cover viasrc +$cover]
+device pa_core_m1 sky130_fd_pr__nfet_01v8 [dict merge {w 5 l 0.15 nf 56} $top_cover $ring]
+device pa_core_m2 sky130_fd_pr__nfet_g5v0d10v5 [dict merge {w 5 l 0.5 nf 56 botc 0} $top_cover $ring]
+set m3_bbox [device pa_core_m3 sky130_fd_pr__nfet_g5v0d10v5 [dict merge {w 10 l 0.5 nf 26 botc 0} $bottom_cover $ring]]
 set c3_units 10
 set c3_side 11.935
 set c3_bbox [device pa_core_c3 sky130_fd_pr__cap_mim_m3_1 [list w $c3_side l $c3_side]]
@@ -564,7 +568,8 @@ via_row "M2 gate bar via1, one column" via1 $m2_gate [expr {$cg_peak / $columns}
 # A strip of width W carries its current into li1 along its length, and the uncovered end of
 # length u adds 12.8 u^3 / (3 W^2 0.17) ohm, which the parallel strips divide.
 proc strip_ohm {w strips} {
-    set uncovered [expr {0.2 * $w}]
+    global cover
+    set uncovered [expr {(1.0 - $cover / 100.0) * $w}]
     return [expr {12.8 * pow($uncovered, 3) / (3.0 * $w * $w * 0.17) / $strips}]
 }
 set stack_strips [expr {4 * [strip_ohm 5.0 [expr {28 * $columns}]]}]
@@ -581,7 +586,7 @@ foreach row $via_rows {
     puts [format "  %-44s %-20s %8d %7s %8s %7.1f %7.1f  %s" $name $layer $count "" "" $current $limit $state]
 }
 puts "  currents in mA: average against the kit's average limit, peak against its RMS limit, at 90 C"
-puts [format "  strips under 80%% first metal: %.4f ohm in series with the M1-M2 stack, %.4f ohm with M3" $stack_strips $m3_strips]
+puts [format "  strips under %d%% first metal: %.4f ohm in series with the M1-M2 stack, %.4f ohm with M3" $cover $stack_strips $m3_strips]
 
 # Write the ladder's resistances for make wires
 set handle [open pa_core_straps.txt w]

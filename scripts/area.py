@@ -27,22 +27,23 @@ def footprint(model, size):
     raise SystemExit(f"area: no footprint for {model}")
 
 
-def block_area(path, parameters=None):
+def block_area(path):
     text = re.sub(r"\n\+", " ", Path(path).read_text())
-    values = dict(parameters or {})
+    values = {}
     for line in text.splitlines():
         if line.startswith(".param"):
             values.update({name: value for name, value in re.findall(r"(\w+)=(\S+)", line)})
     total = 0.0
     for line in text.splitlines():
-        words = line.split(";")[0].split()
+        body = line.split(";")[0]
+        words = body.split()
         if not words or not words[0].lower().startswith("x"):
             continue
         model = next((word for word in words if word.startswith("sky130_")), None)
         if model is None:
             continue
         size = {}
-        for name, value in re.findall(r"\b(w|l)=(\S+)", line.split(";")[0]):
+        for name, value in re.findall(r"\b(w|l)=(\S+)", body):
             value = values.get(value.strip("{}"), value)
             size[name] = float(value)
         total += footprint(model, size)
