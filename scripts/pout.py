@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Output power and drain efficiency"""
+"""Output power, drain efficiency and harmonics"""
 
 import argparse
 import math
@@ -81,14 +81,14 @@ def resample(time, values, start, period, cycles):
     return np.interp(grid, time, values)
 
 
-def fundamental(samples, cycles):
-    """Peak amplitude at the carrier. The samples must span whole cycles on a uniform grid."""
-    phase = 2 * np.pi * cycles * np.arange(len(samples)) / len(samples)
+def harmonic(samples, cycles, order=1):
+    """Peak amplitude at order times the carrier. The samples must span whole cycles on a uniform grid."""
+    phase = 2 * np.pi * order * cycles * np.arange(len(samples)) / len(samples)
     return 2 * abs(np.sum(samples * np.exp(-1j * phase))) / len(samples)
 
 
 def output_power(time, rfout, start, period, cycles, load):
-    amplitude = fundamental(resample(time, rfout, start, period, cycles), cycles)
+    amplitude = harmonic(resample(time, rfout, start, period, cycles), cycles)
     return amplitude ** 2 / (2 * load)
 
 
@@ -123,9 +123,8 @@ def switch_on_ratio(time, g1, drain, vdd, start, period, cycles):
     return float(np.mean(ratios))
 
 
-def measure(columns, freq, tstop, load, cycles):
-    """Return (pout_w, pdc_pa_w, pdc_vdd_w, von_ratio) over the last whole cycles of the record."""
-    time = columns["time"]
+def window(time, freq, tstop, cycles):
+    """Return (start, held): where the last whole cycles begin, and how many whole cycles the record holds."""
     if np.any(np.diff(time) < 0):
         raise RecordError("time goes backwards in the record")
     end = time[-1]
@@ -136,7 +135,34 @@ def measure(columns, freq, tstop, load, cycles):
     if held < cycles:
         raise RecordError(
             f"record spans {held} whole cycles of {freq:.6g} Hz, fewer than {cycles}")
-    start = end - cycles * period
+    return end - cycles * period, held
+
+
+def distortion(columns, freq, tstop, cycles):
+    """Return (h2_dbc, h3_dbc): the second and third harmonic of rfout over the carrier, last whole cycles."""
+    time = columns["time"]
+    start, _ = window(time, freq, tstop, cycles)
+    period = 1 / freq
+    # The third harmonic needs ten recorded points a period, so no step in the window may
+    # exceed period/30; the whole-circuit benches save a point every period/200 at most.
+    first = max(np.searchsorted(time, start, side="right") - 1, 0)
+    largest = float(np.max(np.diff(time[first:])))
+    if largest > period / 30:
+        raise RecordError(
+            f"too coarse for the third harmonic: a time step of {largest:.4g} s in the last "
+            f"{cycles} cycles, over a tenth of its period ({period / 30:.4g} s)")
+    samples = resample(time, columns["rfout"], start, period, cycles)
+    carrier = harmonic(samples, cycles)
+    if carrier <= 0:
+        raise RecordError("no output at the carrier in the last cycles")
+    return tuple(20 * math.log10(harmonic(samples, cycles, order) / carrier) for order in (2, 3))
+
+
+def measure(columns, freq, tstop, load, cycles):
+    """Return (pout_w, pdc_pa_w, pdc_vdd_w, von_ratio) over the last whole cycles of the record."""
+    time = columns["time"]
+    start, held = window(time, freq, tstop, cycles)
+    period = 1 / freq
     pout = output_power(time, columns["rfout"], start, period, cycles, load)
     if held >= 2 * cycles:
         before = output_power(time, columns["rfout"], start - cycles * period,
@@ -185,8 +211,9 @@ def main():
     try:
         columns = read_record(path)
         print(f"pout: read {len(columns['time'])} points from {path}")
+        h2_dbc, h3_dbc = distortion(columns, arguments.freq, arguments.tstop, arguments.cycles)
         pout, pdc_pa, pdc_vdd, von_ratio = measure(columns, arguments.freq, arguments.tstop,
-                                        arguments.load, arguments.cycles)
+                                                   arguments.load, arguments.cycles)
     except RecordError as error:
         print(f"pout: error: {error}", file=sys.stderr)
         return 1
@@ -197,6 +224,8 @@ def main():
     print(f"drain_eff_pct = {100 * pout / pdc_pa:.4f}")
     print(f"pdc_total_mw = {(pdc_pa + pdc_vdd) * 1e3:.4f}")
     print(f"von_ratio = {von_ratio:.4f}")
+    print(f"h2_dbc = {h2_dbc:.4f}")
+    print(f"h3_dbc = {h3_dbc:.4f}")
     return 0
 
 

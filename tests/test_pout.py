@@ -15,10 +15,10 @@ CASES = Path(__file__).resolve().parent / "cases"
 NAMES = ["time", "v(rfout)", "v(vddpa)", "i(vvddpa)", "v(vdd)", "i(vvdd)", "v(xdut.g1)", "v(xdut.drain)"]
 
 
-def steps(freq, cycles, seed=1):
+def steps(freq, cycles, seed=1, points=200):
     period = 1 / freq
     generator = np.random.default_rng(seed)
-    sizes = generator.uniform(0.5, 1.5, size=int(cycles * 200 * 1.2)) * period / 200
+    sizes = generator.uniform(0.5, 1.5, size=int(cycles * points * 1.2)) * period / points
     time = np.concatenate(([0.0], np.cumsum(sizes)))
     time = time[time < cycles * period]
     return np.append(time, cycles * period)
@@ -43,10 +43,13 @@ def switching(phase, sign=1.0):
     return gate, drain
 
 
-def record(path, freq, cycles=30, amplitude=2.0, ipa=-0.05, idd=-0.01, names=NAMES, edge=1.0):
-    time = steps(freq, cycles)
+def record(path, freq, cycles=30, amplitude=2.0, ipa=-0.05, idd=-0.01, names=NAMES, edge=1.0,
+           second=0.5, third=0.0, points=200):
+    """rfout carries a second and a third harmonic of the given peak amplitudes, each at its own phase."""
+    time = steps(freq, cycles, points=points)
     phase = 2 * np.pi * freq * time
-    rfout = 0.3 + amplitude * np.sin(phase + 0.4) + 0.5 * np.sin(2 * phase)
+    rfout = (0.3 + amplitude * np.sin(phase + 0.4) + second * np.sin(2 * phase)
+             + third * np.sin(3 * phase - 1.1))
     supply = np.full_like(time, 1.8)
     gate, drain = switching(phase, edge)
     columns = [time, rfout, supply, np.full_like(time, ipa), supply, np.full_like(time, idd), gate, drain]
@@ -84,14 +87,21 @@ def dbm(amplitude, load=50.0):
     return 10 * math.log10(amplitude ** 2 / (2 * load) / 1e-3)
 
 
+def level(dbc, amplitude=2.0):
+    """Peak amplitude of a harmonic dbc under a carrier of the given peak amplitude."""
+    return amplitude * 10 ** (dbc / 20)
+
+
 def test_steps_are_not_uniform():
     sizes = np.diff(steps(9e8, 30))
     assert sizes.max() > 2 * sizes.min()
 
 
-def test_prints_exactly_four_figures(tmp_path):
-    found = measured(record(tmp_path / "waves.txt", 9e8), 9e8, 30 / 9e8)
-    assert sorted(found) == ["drain_eff_pct", "pdc_total_mw", "pout_dbm", "von_ratio"]
+def test_prints_exactly_six_figures_in_order(tmp_path):
+    result = run(record(tmp_path / "waves.txt", 9e8), 9e8, 30 / 9e8)
+    assert result.returncode == 0, result.stderr
+    assert list(figures(result)) == ["pout_dbm", "drain_eff_pct", "pdc_total_mw", "von_ratio",
+                                     "h2_dbc", "h3_dbc"]
 
 
 def test_pout_of_2v_sine_at_900mhz_is_16_02_dbm(tmp_path):
@@ -162,6 +172,59 @@ def test_reads_waves_from_signoff_dir(tmp_path):
                             cwd=ROOT)
     assert result.returncode == 0, result.stderr
     assert figures(result)["pout_dbm"] == pytest.approx(dbm(2.0), abs=0.01)
+
+
+def test_default_record_has_second_harmonic_of_half_a_volt(tmp_path):
+    found = measured(record(tmp_path / "waves.txt", 9e8), 9e8, 30 / 9e8)
+    assert found["h2_dbc"] == pytest.approx(20 * math.log10(0.5 / 2.0), abs=0.1)
+    assert found["h3_dbc"] < -60
+
+
+def test_known_harmonic_levels(tmp_path):
+    path = record(tmp_path / "waves.txt", 9e8, second=level(-20), third=level(-35))
+    found = measured(path, 9e8, 30 / 9e8)
+    assert found["h2_dbc"] == pytest.approx(-20, abs=0.1)
+    assert found["h3_dbc"] == pytest.approx(-35, abs=0.1)
+    assert found["pout_dbm"] == pytest.approx(dbm(2.0), abs=0.01)
+
+
+@pytest.mark.parametrize("h2, h3", [(-12, -30), (-30, -12)])
+def test_second_and_third_harmonic_are_not_swapped(tmp_path, h2, h3):
+    path = record(tmp_path / "waves.txt", 1.8e9, amplitude=1.5,
+                  second=level(h2, 1.5), third=level(h3, 1.5))
+    found = measured(path, 1.8e9, 30 / 1.8e9)
+    assert found["h2_dbc"] == pytest.approx(h2, abs=0.1)
+    assert found["h3_dbc"] == pytest.approx(h3, abs=0.1)
+
+
+def test_steps_too_coarse_for_the_third_harmonic_fail(tmp_path):
+    # Steps of up to 1.5/25 of a period, over the period/30 that the third harmonic needs.
+    path = record(tmp_path / "waves.txt", 9e8, points=25, third=level(-30))
+    assert_fails(run(path, 9e8, 30 / 9e8), "too coarse for the third harmonic")
+
+
+def test_one_gap_in_the_window_fails(tmp_path):
+    # Rows dropped over a twentieth of a period in the last ten cycles leave one step too long.
+    path = record(tmp_path / "waves.txt", 9e8)
+    header, *rows = path.read_text().splitlines(keepends=True)
+    period = 1 / 9e8
+    kept = [row for row in rows if not 25 * period < float(row.split()[0]) < 25.05 * period]
+    assert len(kept) < len(rows)
+    path.write_text(header + "".join(kept))
+    assert_fails(run(path, 9e8, 30 / 9e8), "too coarse for the third harmonic")
+
+
+def test_steps_of_a_fortieth_of_a_period_pass(tmp_path):
+    # Steps of up to 1.5/60 of a period, a fortieth, under the period/30 limit, where linear
+    # interpolation costs the third harmonic under 0.2 dB.
+    path = record(tmp_path / "waves.txt", 9e8, points=60, third=level(-30))
+    found = measured(path, 9e8, 30 / 9e8)
+    assert found["h3_dbc"] == pytest.approx(-30, abs=0.2)
+
+
+def test_record_too_short_for_the_harmonics_window_fails(tmp_path):
+    path = record(tmp_path / "waves.txt", 9e8, cycles=9.5, third=level(-30))
+    assert_fails(run(path, 9e8, 9.5 / 9e8), "fewer than 10")
 
 
 def test_positive_supply_current_fails(tmp_path):
