@@ -16,5 +16,8 @@ rsource source source_50 50
 
 .include benches/pa_pads.inc
 
+* Load with 50 ohm
+rload rfout 0 50
+
 .save v(rfout) v(vdd) v(vddpa) i(vvdd) i(vvddpa)
 .options method=gear reltol=1e-3

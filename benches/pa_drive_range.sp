@@ -18,6 +18,9 @@ rsource source source_50 50
 
 .include benches/pa_pads.inc
 
+* Load with 50 ohm
+rload rfout 0 50
+
 .save v(rfout)
 .options method=gear reltol=1e-3
 

@@ -1,5 +1,5 @@
-* Pads, bondwires and load of the whole-circuit benches
-* A deck that includes this sets fband and drives vdd, vddpa, band, en and source_50.
+* Pads and bondwires of the whole-circuit benches
+* A deck that includes this sets fband, drives vdd, vddpa, band, en and source_50, and loads rfout.
 
 .param rbond={6.2832*fband*1e-9/30}
 
@@ -37,9 +37,8 @@ rbond_en bond_en en_pad {rbond}
 lbond_rfin source_50 bond_rfin 1n
 rbond_rfin bond_rfin rfin_pad {rbond}
 
-* Load with 50 ohm
+* Bond the output
 lbond_rfout rfout_pad bond_rfout 1n
 rbond_rfout bond_rfout rfout {rbond}
-rload rfout 0 50
 
 xdut rfin_pad rfout_pad band_pad en_pad vdd_pad vddpa_pad vss_pad eskdualbandpa

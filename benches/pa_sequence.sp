@@ -19,6 +19,9 @@ rsource source source_50 50
 
 .include benches/pa_pads.inc
 
+* Load with 50 ohm
+rload rfout 0 50
+
 .save v(xdut.g1) i(vvddpa)
 .options method=gear reltol=1e-3
 

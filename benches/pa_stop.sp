@@ -24,6 +24,9 @@ rsource source source_50 50
 
 .include benches/pa_pads.inc
 
+* Load with 50 ohm
+rload rfout 0 50
+
 .options method=gear reltol=1e-3
 
 .control

@@ -21,6 +21,9 @@ rsource source source_50 50
 
 .include benches/pa_pads.inc
 
+* Load with 50 ohm
+rload rfout 0 50
+
 .save v(rfout) v(xdut.xcore.gate3) v(xdut.xswitch.gate4) i(vvdd) i(vvddpa)
 .options method=gear reltol=1e-3
 .tran {per/100} 1880n

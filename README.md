@@ -130,6 +130,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | pa_sequence | the whole circuit through supply ramps and enable under the carrier |
 | pa_stop | the whole circuit through a drive stop and en falling at each phase of a cycle |
 | pa_drive_range | the whole circuit at -3 dBm (slow corners) and +3 dBm (fast corner) |
+| pa_vswr | the whole circuit into a VSWR 3 load at eight phases in both bands, with stress at the fast corner and the lowest Pout |
 | model | the model against the whole circuit, with pa_core, output_network, c2_switch, bias_buffer and pa_driver simulated for its parameters |
 | pa_switching | no row, it gives the datasheet's idle currents and switching times |
 
