@@ -24,7 +24,7 @@ You need ngspice, Magic, netgen and Verilator 5, the sky130A PDK under `$PDK_ROO
 
 | command | what it prints | time on 8 cores |
 |---|---|---|
-| `make sim` | pa_core's strap report, then Pout, drain efficiency, DC power, the stress figures and the switching point of pa_900 and pa_1800 at tt, each with the rows it meets or misses | 90 s on a fresh clone |
+| `make sim` | pa_core's strap report, then Pout, drain efficiency, DC power, the stress figures, the switching point and the second and third harmonics of pa_900 and pa_1800 at tt, each with the rows it meets or misses | 90 s on a fresh clone |
 | `make test` | the pytest tests, the model's testbench, pa_core's DRC, LVS and extraction, then a sign-off run of each configuration in `signoff/`, ending with a SIGNOFF line for each | 9 to 10 minutes |
 
 `make sim` builds the layout and the extraction that it needs, and it runs both benches even when a row is missed. It fails only when a bench prints no figures. The times are from a fresh clone at commit 48c2a4e with an empty HOME, and from the CI run below.
@@ -64,8 +64,18 @@ Each figure below is the worst over the corners tt, ss_hot, ss_cold and ff_cold,
 | technique_900 | technique.gain_900_pts | at least 3 points at tt | 4.05 | tt |
 | zvs_900 | pa_900.von_ratio | at most 0.25 at tt | 0.567, unmet | tt |
 | zvs_1800 | pa_1800.von_ratio | at most 0.25 at tt | 0.937, unmet | tt |
+| vdg_hv_vswr | pa_vswr.vdg_hv_max_v | at most 5.5 V at ff_cold | 5.01 | ff_cold |
+| vpair_lv_vswr | pa_vswr.vpair_lv_max_v | at most 1.98 V at ff_cold | 1.958 | ff_cold |
+| h2_900 | pa_900.h2_dbc | at most -30 dBc | -14.7, unmet | ff_cold |
+| h3_900 | pa_900.h3_dbc | at most -30 dBc | -16.9, unmet | ss_cold |
+| h2_1800 | pa_1800.h2_dbc | at most -30 dBc | -8.8, unmet | ff_cold |
+| h3_1800 | pa_1800.h3_dbc | at most -30 dBc | -28.4, unmet | ff_cold |
 
-The datasheet lists every row. All are met except zvs_900 and zvs_1800, which stand in `signoff/pending` with their figures. They ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 ohm (900 MHz) and 7.8 ohm (1.8 GHz) for the extracted shunt capacitance (4.79 and 2.42 pF at tt, with an ideal choke), and every network that met the zvs rows lost the Pout rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" in `doc/failures/` has the three attempts.
+The last six rows come from `signoff sim` on the same circuit, pa_vswr at ff_cold at commit 5d367ef and pa_900 and pa_1800 at each corner at commit f0ad5e9.
+
+The datasheet lists every row. All are met except zvs_900 and zvs_1800 and the four harmonic rows, which stand in `signoff/pending` with their figures. They ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 ohm (900 MHz) and 7.8 ohm (1.8 GHz) for the extracted shunt capacitance (4.79 and 2.42 pF at tt, with an ideal choke), and every network that met the zvs rows lost the Pout rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" in `doc/failures/` has the four attempts, the last in the region of turn-on at zero voltage without zero slope.
+
+The harmonic rows ask for at most -30 dBc at the second and third harmonic in both bands. The network has no harmonic filter yet, because the filtered network tried so far lost 1.35 dB of Pout at 900 MHz at tt, where the stage has 0.26 dB to spare at ss_hot, and ngspice did not run its series switch with the isolated well's junctions. The failure note "The filtered network costs more Pout at 900 MHz than the stage has" gives the attempts. You must filter the harmonics off the chip.
 
 `signoff/pending` also lists one aim of the project's own, vpair_margin_ff_cold. Every 1.8 V pair should stay at or below 1.95 V at ff_cold, and the worst are 1.953 to 1.960 V, under the specification's 1.98 V. The failure note on the driver's inner nodes explains why.
 
@@ -123,7 +133,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | bench | judges |
 |---|---|
-| pa_900, pa_1800 | the whole circuit, with Pout, efficiency, DC power, stress and switching point in each band |
+| pa_900, pa_1800 | the whole circuit, with Pout, efficiency, DC power, stress, switching point and harmonics in each band |
 | technique | pa_core's switched C3, each band with M3 set by its own band pin to the other band's state |
 | shunt_cap | pa_core's shunt ratio over the drain's range, with bias_buffer setting M3 and its bias |
 | input_loop, startup | bias_buffer and pa_driver, with the input loop's phase margin, start-up and g1 at rest |

@@ -73,9 +73,22 @@ The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C)
 
 The total DC power at tt is 103.6 mW at 900 MHz and 127.2 mW at 1.8 GHz. Four mismatch samples at tt give 16.08 to 16.10 dBm at 900 MHz and 15.61 to 15.66 dBm at 1.8 GHz.
 
+### Harmonics
+
+The output network has no harmonic filter yet, so the load sees the harmonics below. Each is the harmonic of v(rfout) at the 50 ohm load against the carrier, over the last ten cycles, from `signoff sim signoff/eskdualbandpa.toml pa_900` and `pa_1800` at each corner at commit f0ad5e9.
+
+| corner | 2nd, 900 MHz | 3rd, 900 MHz | 2nd, 1.8 GHz | 3rd, 1.8 GHz |
+|---|---|---|---|---|
+| tt | -15.8 dBc | -17.5 dBc | -10.7 dBc | -29.6 dBc |
+| ss_hot | -18.2 dBc | -17.4 dBc | -14.1 dBc | -29.7 dBc |
+| ss_cold | -18.3 dBc | -16.9 dBc | -15.2 dBc | -29.0 dBc |
+| ff_cold | -14.7 dBc | -17.8 dBc | -8.8 dBc | -28.4 dBc |
+
+The second harmonic of the 900 MHz band falls on the 1.8 GHz carrier. You must filter every harmonic off the chip before an antenna.
+
 ## Specification
 
-Every row of the specification and every row of the project's own is met at every corner it names, except the two switching-point rows at the end. The limits and corners are in `signoff/eskdualbandpa.limits.toml`, and the project's rows in `signoff/eskdualbandpa.toml`.
+Every row of the specification and every row of the project's own is met at every corner it names, except the two switching-point rows and the four harmonic rows at the end. The limits and corners are in `signoff/eskdualbandpa.limits.toml`, and the project's rows in `signoff/eskdualbandpa.toml`.
 
 | parameter | condition | limit | typical (tt) | worst (corner) |
 |---|---|---|---|---|
@@ -108,8 +121,14 @@ Every row of the specification and every row of the project's own is met at ever
 | efficiency gained by M3's right state, 1.8 GHz | tt | at least 3 points | 23.2 points | |
 | switching point, 900 MHz (von_ratio) | tt | at most 0.25 | 0.567, unmet | |
 | switching point, 1.8 GHz (von_ratio) | tt | at most 0.25 | 0.937, unmet | |
+| drain-gate peak into a VSWR of 3 | eight phases, both bands, ff_cold | at most 5.5 V | | 5.01 V (ff_cold) |
+| peak across a 1.8 V pair, same | same | at most 1.98 V | | 1.958 V (ff_cold) |
+| 2nd harmonic, 900 MHz | every corner | at most -30 dBc | -15.8 dBc, unmet | -14.7 dBc (ff_cold) |
+| 3rd harmonic, 900 MHz | every corner | at most -30 dBc | -17.5 dBc, unmet | -16.9 dBc (ss_cold) |
+| 2nd harmonic, 1.8 GHz | every corner | at most -30 dBc | -10.7 dBc, unmet | -8.8 dBc (ff_cold) |
+| 3rd harmonic, 1.8 GHz | every corner | at most -30 dBc | -29.6 dBc, unmet | -28.4 dBc (ff_cold) |
 
-The switching-point rows ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 and 7.8 ohm for the extracted shunt capacitance, and every network that met these rows lost the output-power rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" has the three attempts, and both rows stand in signoff/pending with their figures.
+The switching-point rows ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 and 7.8 ohm for the extracted shunt capacitance, and every network that met these rows lost the output-power rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" has the four attempts, and both rows stand in signoff/pending with their figures. The harmonic rows are unmet because the network has no filter yet (failure note "The filtered network costs more Pout at 900 MHz than the stage has"). The VSWR rows come from `signoff sim signoff/eskdualbandpa.toml pa_vswr --corner ff_cold` at commit 5d367ef, and the harmonic figures from pa_900 and pa_1800 at each corner at commit f0ad5e9.
 
 ## Limits of use
 
@@ -121,6 +140,9 @@ These are the largest stresses that the benches found, each at its worst corner.
 | wrong band setting, 0 dBm | 4.22 V (ff_cold) | 1.959 V (ff_cold) | crossings, see doc/crossings.md |
 | vdd ramps of 100 ns and 10 us with vddpa present, en toggled under the carrier | 3.37 V (ff_cold) | 1.954 V (ff_cold) | pa_sequence |
 | drive stopped or en falling at any phase, 1.8 GHz | 4.00 V (ff_cold) | 1.958 V (ff_cold) | pa_stop |
+| load at a VSWR of 3, eight phases, both bands, 0 dBm | 5.01 V (ff_cold, 1.8 GHz, phase 45 degrees) | 1.958 V (ff_cold, 900 MHz, phase 315 degrees) | pa_vswr |
+
+Into a load at a VSWR of 3 the stage keeps running at every phase. Pout into the load's resistance spans 14.3 to 18.2 dBm at 900 MHz and 12.8 to 18.4 dBm at 1.8 GHz at ff_cold, and 12.9 to 16.2 dBm and 12.9 to 16.6 dBm at tt (pa_vswr at commit 5d367ef, whose circuit is the same). The lowest figure falls where the load is about 30 + j40 ohm at 1.8 GHz. The load is a resistor in series with a lumped coil (Q = 30) or with MIM capacitors behind the 1 nH output bondwire. No row bounds Pout into a mismatched load.
 
 Keep the input at or below +3 dBm, because the input level above that is not simulated. Below -3 dBm the output is not held to the specification. The driver keeps switching g1 rail to rail down to the threshold that the model bench finds (at tt -24.5 dBm at 900 MHz and -15.0 dBm at 1.8 GHz, and at worst -6.6 dBm at 1.8 GHz and ss_cold, from `make sweep` at commit 3d1c15e). A wrong band setting does not harm the stage at 0 dBm, but its output is not specified.
 
@@ -246,5 +268,5 @@ The drawn core covers 44,020 um^2. `python3 scripts/area.py --core-um2 44020` at
 - The kit's antenna and density rules are not run on pa_core. The DRC run checks every other rule.
 - Wire resistance is not extracted, because Magic's RC extraction of pa_core is too large to simulate. The strap report and `make wires` stand in for it.
 - Only pa_core is drawn. The other blocks are judged as schematics with estimated wire loads, and their area is an estimate.
-- Harmonics are not filtered, and no row bounds them. The behaviour into a mismatched load is not simulated.
+- Harmonics are not filtered. The rows h2_900, h3_900, h2_1800 and h3_1800 (at most -30 dBc) are unmet and stand in signoff/pending.
 - The crossings of process, passives, supply and temperature run outside CI (`make crossings`, doc/crossings.md). At the two crossings with hot transistors and low MIM the shunt ratio is about 1.84, inside the row's limit but closer than 0.05 to it.
