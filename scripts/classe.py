@@ -211,9 +211,10 @@ def whole_circuit(corner, frequency, values, extra="", core=None):
         log = ngspice(title + "\n" + header(corner) + ".include cells.spice\n" + body, folder)
         columns = pout.read_record(str(Path(folder) / "waves.txt"))
         power, supply, front, von = pout.measure(columns, frequency, RECORD_NS, LOAD, 10)
+        second, third = pout.distortion(columns, frequency, RECORD_NS, 10)
     figure = {name: float(number) for name, number in re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.M)}
     figure.update(pout_dbm=10 * math.log10(power / 1e-3), drain_eff_pct=100 * power / supply,
-                  pdc_total_mw=(supply + front) * 1e3, von_ratio=von)
+                  pdc_total_mw=(supply + front) * 1e3, von_ratio=von, h2_dbc=second, h3_dbc=third)
     return figure
 
 
@@ -330,7 +331,8 @@ def report(values):
             start = RECORD_NS - 10 / frequency
             figure = whole_circuit(corner, frequency, values, extra=probes.format(t=start))
             print(f"  {corner} {frequency / 1e9:.1f} GHz: Pout {figure['pout_dbm']:.2f} dBm, drain efficiency "
-                  f"{figure['drain_eff_pct']:.1f}%, von_ratio {figure['von_ratio']:.2f}, drain "
+                  f"{figure['drain_eff_pct']:.1f}%, von_ratio {figure['von_ratio']:.2f}, harmonics "
+                  f"{figure['h2_dbc']:.1f} and {figure['h3_dbc']:.1f} dBc, drain "
                   f"{figure['drain_trough']:.2f} to {figure['drain_peak']:.2f} V, C3-M3 node {figure['n3_trough']:.2f} "
                   f"to {figure['n3_peak']:.2f} V, M4 node {figure['n4_trough']:.2f} to {figure['n4_peak']:.2f} V")
 

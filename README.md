@@ -71,7 +71,7 @@ Each figure below is the worst over the corners tt, ss_hot, ss_cold and ff_cold,
 | h2_1800 | pa_1800.h2_dbc | at most -30 dBc | -8.8, unmet | ff_cold |
 | h3_1800 | pa_1800.h3_dbc | at most -30 dBc | -28.4, unmet | ff_cold |
 
-The last six rows come from `signoff sim` on the same circuit, pa_vswr at ff_cold at commit 5d367ef and pa_900 and pa_1800 at each corner at commit f0ad5e9.
+The last six rows come from `signoff run signoff/eskdualbandpa.toml` in a clean-clone `.ci/run` at commit f86e47f, whose circuit is the one of commit 3d1c15e.
 
 The datasheet lists every row. All are met except zvs_900 and zvs_1800 and the four harmonic rows, which stand in `signoff/pending` with their figures. They ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 ohm (900 MHz) and 7.8 ohm (1.8 GHz) for the extracted shunt capacitance (4.79 and 2.42 pF at tt, with an ideal choke), and every network that met the zvs rows lost the Pout rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" in `doc/failures/` has the four attempts, the last in the region of turn-on at zero voltage without zero slope.
 
@@ -158,7 +158,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `make sizing` | characterises the stack and reports the network and the whole circuit on the extracted core (`scripts/classe.py`, whose `--tune` searches the network) |
 | `make crossings` | runs the crossings and rewrites `doc/crossings.md` |
 
-`.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`. Where pip refuses to install into the system's python3 (Debian's externally managed Python), it installs pytest and NumPy into a virtual environment under `build/venv` and puts it first on PATH for the rest of the run. Two clean clones at commit dbef6c1 were run with an empty HOME. With the usual PATH, whose python3 is a pyenv Python that pip installs into, `.ci/run` took 604 s on 8 cores, of which `make test` took 599 s. With only the system's python3 on PATH (`env -i PATH=/usr/local/bin:/usr/bin:/bin`), pip refused, the run built `build/venv` and took 538 s, of which `make test` took 524 s. Both ended SIGNOFF OPEN for eskdualbandpa, with only zvs_900 and zvs_1800 open, and SIGNOFF PASS for pa_core.
+`.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`. Where pip refuses to install into the system's python3 (Debian's externally managed Python), it installs pytest and NumPy into a virtual environment under `build/venv` and puts it first on PATH for the rest of the run. Two clean clones at commit dbef6c1 were run with an empty HOME. With the usual PATH, whose python3 is a pyenv Python that pip installs into, `.ci/run` took 604 s on 8 cores, of which `make test` took 599 s. With only the system's python3 on PATH (`env -i PATH=/usr/local/bin:/usr/bin:/bin`), pip refused, the run built `build/venv` and took 538 s, of which `make test` took 524 s. Both ended SIGNOFF OPEN for eskdualbandpa, with only zvs_900 and zvs_1800 open, and SIGNOFF PASS for pa_core. With the harmonic rows and pa_vswr added, a clean clone at commit f86e47f with an empty HOME and the usual PATH ran `.ci/run` in 456 s, of which `make test` took 452 s. It ended SIGNOFF OPEN for eskdualbandpa, with zvs_900, zvs_1800 and the four harmonic rows open, and SIGNOFF PASS for pa_core.
 
 `signoff run signoff/eskdualbandpa.toml --release` at commit 48c2a4e ends with the line below, because zvs_900 and zvs_1800 stand open and a release admits no open item unless its row carries an out_of_reach record:
 

@@ -128,7 +128,7 @@ Every row of the specification and every row of the project's own is met at ever
 | 2nd harmonic, 1.8 GHz | every corner | at most -30 dBc | -10.7 dBc, unmet | -8.8 dBc (ff_cold) |
 | 3rd harmonic, 1.8 GHz | every corner | at most -30 dBc | -29.6 dBc, unmet | -28.4 dBc (ff_cold) |
 
-The switching-point rows ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 and 7.8 ohm for the extracted shunt capacitance, and every network that met these rows lost the output-power rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" has the four attempts, and both rows stand in signoff/pending with their figures. The harmonic rows are unmet because the network has no filter yet (failure note "The filtered network costs more Pout at 900 MHz than the stage has"). The VSWR rows come from `signoff sim signoff/eskdualbandpa.toml pa_vswr --corner ff_cold` at commit 5d367ef, and the harmonic figures from pa_900 and pa_1800 at each corner at commit f0ad5e9.
+The switching-point rows ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 and 7.8 ohm for the extracted shunt capacitance, and every network that met these rows lost the output-power rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" has the four attempts, and both rows stand in signoff/pending with their figures. The harmonic rows are unmet because the network has no filter yet (failure note "The filtered network costs more Pout at 900 MHz than the stage has"). The VSWR rows come from `signoff sim signoff/eskdualbandpa.toml pa_vswr --corner ff_cold` at commit 5d367ef (the same figures came from `signoff run` at commit f86e47f), and the harmonic figures from pa_900 and pa_1800 at each corner at commit f0ad5e9.
 
 ## Limits of use
 
