@@ -15,6 +15,9 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(rfout) v(vddpa) i(vvddpa) v(vdd) i(vvdd) v(xdut.drain) v(xdut.g1)
+* M4's drain over the last ten cycles: above 0 V with M4 off holds its junction and channel off
+meas tran m4_drain_max_v max v(xdut.xswitch.n4) from=68.89n
+meas tran m4_drain_min_v min v(xdut.xswitch.n4) from=68.89n
 .endc
 
 .include benches/stress_probes.inc

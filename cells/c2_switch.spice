@@ -1,12 +1,23 @@
-* Shunt switch that retunes C2
+* Shunt switch that retunes C2, with the branch's harmonic notches
 
 .subckt c2_switch b g4 vb4 vss
 
-* Build Csw from four 0.49 pF units
-xcswa b n4 sky130_fd_pr__cap_mim_m3_1 w=15.52 l=15.52
-xcswb b n4 sky130_fd_pr__cap_mim_m3_1 w=15.52 l=15.52
-xcswc b n4 sky130_fd_pr__cap_mim_m3_1 w=15.52 l=15.52
-xcswd b n4 sky130_fd_pr__cap_mim_m3_1 w=15.52 l=15.52
+* Element values
+* The network search on the whole circuit sets them with those of output_network.
+.param lnotch=0.951n ltrap=0.7275n
+.param coil_q=10
+
+* Coil in series with Csw
+* With M4 on, lnotch and Csw resonate near 3.6 GHz, the high band's second harmonic, and the
+* pair stays capacitive at 1.8 GHz, where it retunes C2 as Csw alone did.
+lnotch b nnotch {lnotch}
+rnotch nnotch s {6.2832*fband*lnotch/coil_q}
+
+* Build Csw from four 0.5 pF units
+xcswa s n4 sky130_fd_pr__cap_mim_m3_1 w=15.70 l=15.70
+xcswb s n4 sky130_fd_pr__cap_mim_m3_1 w=15.70 l=15.70
+xcswc s n4 sky130_fd_pr__cap_mim_m3_1 w=15.70 l=15.70
+xcswd s n4 sky130_fd_pr__cap_mim_m3_1 w=15.70 l=15.70
 
 * Switch Csw to ground at 1.8 GHz
 * The gate resistor keeps the Cgd ripple on the gate off the 1.8 V driver in bias_buffer.
@@ -38,5 +49,16 @@ xcg4a gate4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcg4b gate4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcg4c gate4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcg4d gate4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* Trap across M4
+* ltrap and Cblk resonate near 1.5 GHz and are inductive above it. With M4 off they sit across
+* M4's 2.9 pF and give the branch a zero near 2.7 GHz, the low band's third harmonic, while the
+* branch stays capacitive at 900 MHz. M4 on shorts them. Cblk keeps n4 at vb4's DC level.
+ltrap n4 ntrap {ltrap}
+rtrap ntrap t {6.2832*fband*ltrap/coil_q}
+xcblka t vss sky130_fd_pr__cap_mim_m3_1 w=43.87 l=43.87
+xcblkb t vss sky130_fd_pr__cap_mim_m3_1 w=43.87 l=43.87
+xcblkc t vss sky130_fd_pr__cap_mim_m3_1 w=43.87 l=43.87
+xcblkd t vss sky130_fd_pr__cap_mim_m3_1 w=43.87 l=43.87
 
 .ends c2_switch

@@ -3,9 +3,11 @@
 .subckt output_network vddpa drain b rfout vss
 
 * Element values
-* The network search on the whole circuit sets them, weighing the switching point against Pout and
-* efficiency at ss_hot. It takes the choke below 20 R / omega, because it absorbs the choke's feed term.
-.param lchoke=21.1n lseries=2.46n c2_side=35.18 lmatch=0.028n lport=6.21n
+* The network search on the whole circuit sets them with c2_switch's, weighing the switching point,
+* the harmonics and the technique row against Pout and efficiency at ss_hot. It takes the choke below
+* 20 R / omega, because it absorbs the choke's feed term. C2 is 7.0 pF, set by hand after the search,
+* where Pout at 900 MHz at ss_hot and M3's efficiency gain at 900 MHz both keep their rows.
+.param lchoke=13.79n lseries=3.198n c2_side=29.43 lmatch=0.01302n lport=5.545n
 .param coil_q=10
 
 * Feed the drain

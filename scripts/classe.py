@@ -33,7 +33,8 @@ SWITCH_LOSS = 1.365
 CLASS_E_PEAK = 3.56
 BIAS_SHARE = 15 / 19
 LOAD = 50.0
-M4_RON, M4_COFF = 0.53, 3.1e-12
+# M4 on, and M4 off as a capacitance with its series resistance, at tt (an AC run of c2_switch at n4)
+M4_RON, M4_COFF, M4_ROFF = 0.53, 2.89e-12, 0.4
 MIM_F_PER_UM2 = 2e-15
 RECORD_NS = 80e-9
 
@@ -48,9 +49,17 @@ PDC_MW = 200.0
 VON_FLOOR = 0.12
 MARGIN_DB = 0.25
 MARGIN_PTS = 2.0
-NAMES = ("lchoke", "l2", "c2", "ls", "lp", "csw")
+HARMONIC_DBC = -30.0
+HARMONIC_MARGIN_DB = 2.0
+HARMONIC_WEIGHT = 1.0
+TECHNIQUE_PTS = 3.0
+TECHNIQUE_MARGIN_PTS = 1.0
+NAMES = ("lchoke", "l2", "c2", "ls", "lp", "csw", "lnotch", "ltrap", "cblk")
 SCALES = {"lchoke": (1e9, "nH"), "l2": (1e9, "nH"), "c2": (1e12, "pF"), "ls": (1e9, "nH"),
-          "lp": (1e9, "nH"), "csw": (1e12, "pF")}
+          "lp": (1e9, "nH"), "csw": (1e12, "pF"), "lnotch": (1e9, "nH"), "ltrap": (1e9, "nH"),
+          "cblk": (1e12, "pF")}
+# Ls is held near 0.01 nH by the searches so far, where a step of a fifth moves no figure
+SEARCHED = tuple(name for name in NAMES if name != "ls")
 
 
 def omega(frequency):
@@ -121,11 +130,24 @@ def coil(inductance, frequency, band):
     return 1j * omega(frequency) * inductance + omega(band) * inductance / COIL_Q
 
 
+def capacitor(capacitance, frequency):
+    return 1 / (1j * omega(frequency) * capacitance)
+
+
+def switch_branch(values, frequency, band):
+    """lnotch and Csw to ground through M4 on (high band), or through M4's off capacitance with the trap across it."""
+    branch = coil(values["lnotch"], frequency, band) + capacitor(values["csw"], frequency)
+    if band == HIGH:
+        return branch + M4_RON
+    off = M4_ROFF + capacitor(M4_COFF, frequency)
+    trap = coil(values["ltrap"], frequency, band) + capacitor(values["cblk"], frequency)
+    return branch + 1 / (1 / off + 1 / trap)
+
+
 def drain_model(values, frequency, band):
     load = LOAD + 1j * omega(frequency) * BONDWIRE_L + omega(band) * BONDWIRE_L / BONDWIRE_Q
     port = 1 / (1 / load + 1 / coil(values["lp"], frequency, band))
-    switch = 1 / (1j * omega(frequency) * values["csw"])
-    switch += M4_RON if band == HIGH else 1 / (1j * omega(frequency) * M4_COFF)
+    switch = switch_branch(values, frequency, band)
     node_b = 1 / (1 / (coil(values["ls"], frequency, band) + port) + 1 / switch)
     network = coil(values["l2"], frequency, band) + node_b + 1 / (1j * omega(frequency) * values["c2"])
     choke = 1 / (1 / (1j * omega(frequency) * values["lchoke"] + CHOKE_DC_OHM)
@@ -133,9 +155,10 @@ def drain_model(values, frequency, band):
     return 1 / (1 / network + 1 / choke)
 
 
-def solve_network(targets, l2, choke):
+def solve_network(targets, l2, choke, fixed):
+    """C2, Ls, Lp and Csw for the drain impedance targets of both bands; fixed holds lnotch, ltrap and cblk."""
     def values_of(logs):
-        return dict(zip(("c2", "ls", "lp", "csw"), np.exp(logs)), lchoke=choke, l2=l2)
+        return dict(fixed, **dict(zip(("c2", "ls", "lp", "csw"), np.exp(logs))), lchoke=choke, l2=l2)
 
     def residual(logs):
         errors = [drain_model(values_of(logs), band, band) - targets[band] for band in (LOW, HIGH)]
@@ -171,8 +194,11 @@ def cells_text(values, core=None):
                     f"c2_side={mim_side(values['c2'], 4):.2f} lmatch={values['ls']:.4g} lport={values['lp']:.4g}")
             body = re.sub(r"^\.param lchoke=.*$", line, body, flags=re.M)
         if cell == "c2_switch":
-            side = mim_side(values["csw"], 4)
-            body = re.sub(r"^(xcsw\w+ .*) w=\S+ l=\S+", rf"\1 w={side:.2f} l={side:.2f}", body, flags=re.M)
+            body = re.sub(r"^\.param lnotch=.*$", f".param lnotch={values['lnotch']:.4g} ltrap={values['ltrap']:.4g}",
+                          body, flags=re.M)
+            for prefix, name in (("xcsw", "csw"), ("xcblk", "cblk")):
+                side = mim_side(values[name], 4)
+                body = re.sub(rf"^({prefix}\w+ .*) w=\S+ l=\S+", rf"\1 w={side:.2f} l={side:.2f}", body, flags=re.M)
         text += body + "\n"
     return text
 
@@ -183,9 +209,14 @@ def network_values():
     number = {name: float(found[name].replace("n", "e-9")) for name in ("lchoke", "lseries", "lmatch", "lport")}
     c2_side = float(found["c2_side"])
     switch = (ROOT / "cells" / "c2_switch.spice").read_text()
-    csw_side = float(re.search(r"^xcsw\w+ .* w=(\S+)", switch, re.M)[1])
-    return {"lchoke": number["lchoke"], "l2": number["lseries"], "c2": 4 * (c2_side + 0.15) ** 2 * MIM_F_PER_UM2,
-            "ls": number["lmatch"], "lp": number["lport"], "csw": 4 * (csw_side + 0.15) ** 2 * MIM_F_PER_UM2}
+    coils = dict(re.findall(r"(\w+)=(\S+)", re.search(r"^\.param lnotch=.*$", switch, re.M)[0]))
+    sides = {name: float(re.search(rf"^{prefix}\w+ .* w=(\S+)", switch, re.M)[1])
+             for prefix, name in (("xcsw", "csw"), ("xcblk", "cblk"))}
+    values = {"lchoke": number["lchoke"], "l2": number["lseries"], "c2": 4 * (c2_side + 0.15) ** 2 * MIM_F_PER_UM2,
+              "ls": number["lmatch"], "lp": number["lport"]}
+    values.update({name: float(coils[name].replace("n", "e-9")) for name in ("lnotch", "ltrap")})
+    values.update({name: 4 * (side + 0.15) ** 2 * MIM_F_PER_UM2 for name, side in sides.items()})
+    return values
 
 
 # Whole circuit
@@ -200,10 +231,16 @@ def inline_includes(text, dropped=()):
     return re.sub(r"^\.include (\S+)$", replace, text, flags=re.M)
 
 
-def whole_circuit(corner, frequency, values, extra="", core=None):
-    """Run pa_900 or pa_1800 with the candidate's cells, and pa_core from core where it is given."""
+def whole_circuit(corner, frequency, values, extra="", core=None, m3_held_off=False):
+    """Run pa_900 or pa_1800 with the candidate's cells, and pa_core from core where it is given.
+
+    With m3_held_off the top level is the technique bench's, with M3 held off whatever the band.
+    """
     deck = (ROOT / "benches" / f"{BENCH[frequency]}.sp").read_text()
     title, body = deck.split("\n", 1)
+    if m3_held_off:
+        body = body.replace(".include cells/eskdualbandpa.spice",
+                            ".param m3_band_level={vdd}\n.include benches/technique_top.inc", 1)
     body = inline_includes(body)
     with tempfile.TemporaryDirectory() as folder:
         body = body.replace(".endc", extra + "\n.endc", 1)
@@ -218,13 +255,30 @@ def whole_circuit(corner, frequency, values, extra="", core=None):
     return figure
 
 
-SEARCH_CASES = [("tt", LOW), ("tt", HIGH), ("ss_hot", LOW), ("ss_hot", HIGH)]
+SEARCH_CASES = [("tt", LOW), ("tt", HIGH), ("ss_hot", LOW), ("ss_hot", HIGH), ("ff_cold", LOW), ("ff_cold", HIGH),
+                ("tt_m3_off", LOW)]
 
 
 def score(figures):
-    """Switching at tt first, then efficiency at ss_hot, with the rows at ss_hot and tt as constraints."""
+    """Switching at tt first, then efficiency at ss_hot, with the rows at ss_hot and tt as constraints.
+
+    Each harmonic above the row's limit less a margin costs HARMONIC_WEIGHT a dB at every corner
+    searched, as much as five points of drain efficiency at ss_hot, so that a harmonic that no
+    candidate brings under its limit does not buy a dB with the efficiency of both bands. The
+    technique row (drain efficiency at 900 MHz with M3 on against M3 held off, at tt) is a
+    constraint with a point of margin.
+    """
     result = 0.0
+    cases = dict(zip(SEARCH_CASES, figures))
+    gain = cases[("tt", LOW)]["drain_eff_pct"] - cases[("tt_m3_off", LOW)]["drain_eff_pct"]
+    result -= 10 * max(0.0, TECHNIQUE_PTS + TECHNIQUE_MARGIN_PTS - gain)
     for (corner, frequency), figure in zip(SEARCH_CASES, figures):
+        if corner == "tt_m3_off":
+            continue
+        for name in ("h2_dbc", "h3_dbc"):
+            result -= HARMONIC_WEIGHT * max(0.0, figure[name] - (HARMONIC_DBC - HARMONIC_MARGIN_DB))
+        if corner == "ff_cold":
+            continue
         if corner == "tt":
             result -= 100 * max(figure["von_ratio"], VON_FLOOR)
             result -= 2 * max(0.0, figure["pdc_total_mw"] - 0.95 * PDC_MW)
@@ -240,7 +294,8 @@ def search(values, steps, workers):
 
     def evaluate(candidates):
         jobs = [(candidate, case) for candidate in candidates for case in SEARCH_CASES]
-        figures = list(pool.map(lambda job: whole_circuit(job[1][0], job[1][1], job[0]), jobs))
+        figures = list(pool.map(lambda job: whole_circuit(job[1][0].replace("_m3_off", ""), job[1][1], job[0],
+                                                           m3_held_off=job[1][0].endswith("_m3_off")), jobs))
         return [score(figures[index:index + len(SEARCH_CASES)])
                 for index in range(0, len(figures), len(SEARCH_CASES))]
 
@@ -248,12 +303,13 @@ def search(values, steps, workers):
     print(f"classe: start, score {best:.2f}", flush=True)
     step = 0.2
     for count in range(steps):
-        candidates = [dict(values, **{name: values[name] * math.exp(sign * step)}) for name in NAMES for sign in (-1, 1)]
+        candidates = [dict(values, **{name: values[name] * math.exp(sign * step)})
+                      for name in SEARCHED for sign in (-1, 1)]
         results = evaluate(candidates)
         index = int(np.argmax(results))
         if results[index] > best + 0.05:
             best, values = results[index], candidates[index]
-            print(f"classe: round {count}, {NAMES[index // 2]} moved, score {best:.2f}", flush=True)
+            print(f"classe: round {count}, {SEARCHED[index // 2]} moved, score {best:.2f}", flush=True)
         else:
             step /= 2
             print(f"classe: round {count}, no move, step {step:.3f}", flush=True)
@@ -355,7 +411,7 @@ def main():
 
     values = network_values()
     if arguments.tune:
-        print("classe: searching the network on the whole circuit at tt and ss_hot", flush=True)
+        print("classe: searching the network on the whole circuit at tt, ss_hot and ff_cold", flush=True)
         values = search(values, arguments.rounds, arguments.workers)
         TUNED.write_text(json.dumps({"note": "written by scripts/classe.py --tune; copy into the cells", **values},
                                     indent=1) + "\n")
