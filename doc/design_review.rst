@@ -5,7 +5,7 @@ The amplifier is a dual-band Class-E driver amplifier on SKY130 for 900 MHz and 
 
 Rows 1 to 11 are the faults found in the plan before the first circuit, and row B1 is the case on ending a transmission, found in a second reading of the plan. Rows 12 to 20 come from the review of the first cut, and rows 21 to 33 from the review of the landed design with its drawn core, model and datasheet. The state of rows 1 to 11 and B1 was written for the first cut, and that of rows 12 to 20 for the first drawn core, and each keeps the figures of its time. Figures marked "signoff run" come from ``signoff run signoff/eskdualbandpa.toml`` with pa_core from its extraction at the four corners, and figures marked "classe.py" come from ``make sizing``. In rows 21 to 33 every run is at commit 3d1c15e, where pa_core is the redrawn core.
 
-Rows 25, 26 and 34 come from the same review and from the reading of the plan for harmonic filtering, and their state was written after the first attempt at a filtered network. Rows 35 to 38 belong to the power-control work after it.
+Rows 25, 26 and 34 come from the same review and from the reading of the plan for harmonic filtering, and their state was written after the network with the harmonic notches landed. Rows 35 to 38 belong to the power-control work after it.
 
 .. list-table::
    :header-rows: 1
@@ -172,13 +172,13 @@ Rows 25, 26 and 34 come from the same review and from the reading of the plan fo
      - the later work named by the specification
      - A filtered network, with rows h2_900, h3_900, h2_1800 and h3_1800 at -30 dBc at every corner.
      - pa_900 and pa_1800 print h2_dbc and h3_dbc from ``scripts/pout.py`` at every corner
-     - Open. The rows are in place and unmet, at -14.7, -16.9, -8.8 and -28.4 dBc at worst (``signoff sim`` at commit f0ad5e9). The filtered network tried so far lost 1.35 dB at 900 MHz at tt, and the series switch's isolated well stopped ngspice (failure note "The filtered network costs more Pout at 900 MHz than the stage has"). The four rows stand in signoff/pending.
+     - Partly met. c2_switch's notch coil (3.6 GHz with M4 on) and the trap across M4 (a zero near 2.7 GHz with M4 off) meet h3_900, h2_1800 and h3_1800 at every corner, at -31.8, -32.0 and -34.2 dBc at worst (``signoff run`` at commit 45f0275). h2_900 is -15.4 dBc at ff_cold and stands in signoff/pending: every network tried that lowers it costs more Pout at 900 MHz than the stage has (failure note "The low band's second harmonic costs more Pout at 900 MHz than the stage has", five attempts).
    * - 26
      - The record of the switching rows showed nominal Class-E out of reach (f_max = Isat / (56.5 C_sh V) is 368 and 719 MHz at tt), but no attempt tried turn-on at zero voltage without zero slope, near R = 24 ohm, X/R = 1.2 and 1.8, with omega L / R = 1.5 for the DC feed.
      - the out-of-reach record is incomplete
      - A fourth attempt in that region on the whole circuit.
      - zvs_900, zvs_1800, and the failure note on near-zero-voltage switching
-     - Tried, not met. At transistor level von_ratio was 0.80 and 0.93 to 0.99 at tt, and Pout at ss_hot 13.5 and 11.3 to 11.8 dBm (copies of the cells at commit c41ac67). The note now has the f_max analysis and the four attempts, and both rows stay in signoff/pending.
+     - Tried, not met. At transistor level von_ratio was 0.80 and 0.93 to 0.99 at tt, and Pout at ss_hot 13.5 and 11.3 to 11.8 dBm (copies of the cells at commit c41ac67). The note now has the f_max analysis and the four attempts, and both rows stay in signoff/pending. The harmonic search, which scores von_ratio with the harmonics, ended at 0.638 and 0.994 (``signoff run`` at commit 45f0275).
    * - 27
      - The worst 1.8 V pair, 1.963 V at ff_cold, was en_drv against vss. A 2 um pfet held en_drv, and the Cgd of the 48 um xp1b kicked it 68 mV above vdd.
      - 17 mV margin on the vpair rows
@@ -226,4 +226,4 @@ Rows 25, 26 and 34 come from the same review and from the reading of the plan fo
      - blocks pout_900
      - A parallel tank at 1.8 GHz in series with the port, shorted by a switch in an isolated p-well in the high band, with the filter's loss at 900 MHz budgeted at 0.23 dB.
      - pa_900 at ss_hot
-     - Open. The series tank was tried with a 3.1 GHz trap and the network re-solved, and it still cost 1.35 dB at 900 MHz at tt with the switch's well junctions left out. The landed network has no filter, and pout_900 holds at 14.26 dBm at ss_hot (``signoff sim`` at commit f0ad5e9).
+     - Open for the low band's second harmonic. The series tank cost 1.35 dB at 900 MHz at tt with the switch's well junctions left out, and ngspice did not run it with them. Notches through M4's off state were corner-sensitive or cost 0.76 dB and more. A linear search over the cap corners put -26 dBc at every corner at 0.9 dB. The landed filter has no series switch and no notch at 1.8 GHz. It costs 0.23 dB at 900 MHz at ss_hot, where pout_900 is 14.03 dBm (``signoff run`` at commit 45f0275).

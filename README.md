@@ -36,72 +36,72 @@ You need ngspice, Magic, netgen and Verilator 5, the sky130A PDK under `$PDK_ROO
 | bias_buffer | MIM input coupling, self-biased inverter with a poly feedback resistor, a supply detector that holds the driver off until vdd can hold g1 low, RC-filtered en and band, gate drivers for M3 and M4, a 1 pF bypass on en_drv, and two 15/19 poly dividers for vb3 and vb4 |
 | pa_driver | ratioed NAND with en_drv, three tapered inverters into M1's gate, 360 pF of supply decoupling |
 | pa_core | M1 (1680 um, L 0.15) under M2 (1680 um, L 0.5) with its gate held at vdd by 500 ohm and 20 pF, C3 (ten 11.935 um MIM units, 2.9 pF) to ground through M3 (1560 um), the C3-M3 bias resistor and M3's gate bypass, drawn in `layout/pa_core.tcl` |
-| c2_switch | Csw (1.96 pF MIM) to ground through M4 (8000 um), its bias resistor and gate bypass |
-| output_network | choke (21.1 nH), L2 (2.46 nH), C2 (10.0 pF MIM), Ls (0.03 nH) and the port's shunt coil Lp (6.21 nH) |
+| c2_switch | lnotch (0.95 nH) and Csw (2.0 pF MIM) to ground through M4 (8000 um), a trap (0.73 nH and 15.5 pF MIM) across M4, M4's bias resistor and gate bypass |
+| output_network | choke (13.8 nH), L2 (3.20 nH), C2 (7.0 pF MIM), Ls (0.01 nH) and the port's shunt coil Lp (5.54 nH) |
 
 Coils are lumped, outside the drawn core, with Q = 10 at the band's frequency (series R, or a parallel R for the choke, which also has 0.5 ohm of DC resistance). The top level, `cells/eskdualbandpa.spice`, connects the blocks. It carries the estimated loads of the wiring between them, with the floorplan that they assume.
 
 ## Results
 
-Each figure below is the worst over the corners tt, ss_hot, ss_cold and ff_cold, from `signoff run signoff/eskdualbandpa.toml` at commit 3d1c15e, with pa_core from its extraction and the other blocks from their schematics. The limits and corners are in `signoff/eskdualbandpa.limits.toml`, and the project's own rows in `signoff/eskdualbandpa.toml`.
+Each figure below is the worst over the corners tt, ss_hot, ss_cold and ff_cold, from `signoff run signoff/eskdualbandpa.toml` at commit 45f0275, with pa_core from its extraction and the other blocks from their schematics. The limits and corners are in `signoff/eskdualbandpa.limits.toml`, and the project's own rows in `signoff/eskdualbandpa.toml`.
 
 | row | bench.figure | limit | worst | at |
 |---|---|---|---|---|
-| pout_900 | pa_900.pout_dbm | at least 14 dBm | 14.26 | ss_hot |
-| pout_1800 | pa_1800.pout_dbm | at least 13 dBm | 14.12 | ss_hot |
-| de_900 | pa_900.drain_eff_pct | at least 30% | 40.6 | ss_hot |
-| de_1800 | pa_1800.drain_eff_pct | at least 20% | 35.7 | ss_hot |
+| pout_900 | pa_900.pout_dbm | at least 14 dBm | 14.03 | ss_hot |
+| pout_1800 | pa_1800.pout_dbm | at least 13 dBm | 13.69 | ss_hot |
+| de_900 | pa_900.drain_eff_pct | at least 30% | 37.0 | ss_hot |
+| de_1800 | pa_1800.drain_eff_pct | at least 20% | 31.3 | ss_hot |
 | shunt_ratio | shunt_cap.ratio | 1.8 to 2.2 | 1.870 and 2.149 | ff_cold, ss_cold |
-| vdg_hv_1800 | pa_1800.vdg_hv_max_v | at most 5.5 V | 3.99 | ff_cold |
-| vpair_lv_900 | pa_900.vpair_lv_max_v | at most 1.98 V | 1.957 | ff_cold |
-| pdc_1800 | pa_1800.pdc_total_mw | at most 200 mW at tt | 127.2 | tt |
+| vdg_hv_1800 | pa_1800.vdg_hv_max_v | at most 5.5 V | 4.01 | ff_cold |
+| vpair_lv_900 | pa_900.vpair_lv_max_v | at most 1.98 V | 1.965 | ff_cold |
+| pdc_1800 | pa_1800.pdc_total_mw | at most 200 mW at tt | 132.6 | tt |
 | input_loop_stability | input_loop.phase_margin_deg | at least 45 deg | 84.3 | ss_cold |
 | input_startup | startup.settle_ns | at most 1000 ns | 140 | ss_cold |
-| model_900 | model.pout_error_900_db | at most 1 dB at tt | 0.234 | tt |
-| model_1800 | model.pout_error_1800_db | at most 1 dB at tt | 0.108 | tt |
-| vpair_lv_high_drive | pa_drive_range.vpair_lv_max_v | at most 1.98 V | 1.959 | ff_cold |
-| pout_1800_low_drive | pa_drive_range.pout_1800_low_dbm | at least 13 dBm at -3 dBm in | 14.03 | ss_hot |
-| technique_900 | technique.gain_900_pts | at least 3 points at tt | 4.05 | tt |
-| zvs_900 | pa_900.von_ratio | at most 0.25 at tt | 0.567, unmet | tt |
-| zvs_1800 | pa_1800.von_ratio | at most 0.25 at tt | 0.937, unmet | tt |
-| vdg_hv_vswr | pa_vswr.vdg_hv_max_v | at most 5.5 V at ff_cold | 5.01 | ff_cold |
-| vpair_lv_vswr | pa_vswr.vpair_lv_max_v | at most 1.98 V at ff_cold | 1.958 | ff_cold |
-| h2_900 | pa_900.h2_dbc | at most -30 dBc | -14.7, unmet | ff_cold |
-| h3_900 | pa_900.h3_dbc | at most -30 dBc | -16.9, unmet | ss_cold |
-| h2_1800 | pa_1800.h2_dbc | at most -30 dBc | -8.8, unmet | ff_cold |
-| h3_1800 | pa_1800.h3_dbc | at most -30 dBc | -28.4, unmet | ff_cold |
+| model_900 | model.pout_error_900_db | at most 1 dB at tt | 0.314 | tt |
+| model_1800 | model.pout_error_1800_db | at most 1 dB at tt | 0.019 | tt |
+| vpair_lv_high_drive | pa_drive_range.vpair_lv_max_v | at most 1.98 V | 1.966 | ff_cold |
+| pout_1800_low_drive | pa_drive_range.pout_1800_low_dbm | at least 13 dBm at -3 dBm in | 13.63 | ss_hot |
+| technique_900 | technique.gain_900_pts | at least 3 points at tt | 3.45 | tt |
+| zvs_900 | pa_900.von_ratio | at most 0.25 at tt | 0.638, unmet | tt |
+| zvs_1800 | pa_1800.von_ratio | at most 0.25 at tt | 0.994, unmet | tt |
+| vdg_hv_vswr | pa_vswr.vdg_hv_max_v | at most 5.5 V at ff_cold | 5.06 | ff_cold |
+| vpair_lv_vswr | pa_vswr.vpair_lv_max_v | at most 1.98 V at ff_cold | 1.968 | ff_cold |
+| h2_900 | pa_900.h2_dbc | at most -30 dBc | -15.4, unmet | ff_cold |
+| h3_900 | pa_900.h3_dbc | at most -30 dBc | -31.8 | ff_cold |
+| h2_1800 | pa_1800.h2_dbc | at most -30 dBc | -32.0 | ff_cold |
+| h3_1800 | pa_1800.h3_dbc | at most -30 dBc | -34.2 | ss_cold |
 
-The last six rows come from `signoff run signoff/eskdualbandpa.toml` in a clean-clone `.ci/run` at commit f86e47f, whose circuit is the one of commit 3d1c15e.
 
-The datasheet lists every row. All are met except zvs_900 and zvs_1800 and the four harmonic rows, which stand in `signoff/pending` with their figures. They ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 ohm (900 MHz) and 7.8 ohm (1.8 GHz) for the extracted shunt capacitance (4.79 and 2.42 pF at tt, with an ideal choke), and every network that met the zvs rows lost the Pout rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" in `doc/failures/` has the four attempts, the last in the region of turn-on at zero voltage without zero slope.
 
-The harmonic rows ask for at most -30 dBc at the second and third harmonic in both bands. The network has no harmonic filter yet, because the filtered network tried so far lost 1.35 dB of Pout at 900 MHz at tt, where the stage has 0.26 dB to spare at ss_hot, and ngspice did not run its series switch with the isolated well's junctions. The failure note "The filtered network costs more Pout at 900 MHz than the stage has" gives the attempts. You must filter the harmonics off the chip.
+The datasheet lists every row. All are met except zvs_900, zvs_1800 and h2_900, which stand in `signoff/pending` with their figures. The switching rows ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 ohm (900 MHz) and 7.8 ohm (1.8 GHz) for the extracted shunt capacitance (4.79 and 2.42 pF at tt, with an ideal choke), and every network that met the zvs rows lost the Pout rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" in `doc/failures/` has the four attempts, the last in the region of turn-on at zero voltage without zero slope.
 
-`signoff/pending` also lists one aim of the project's own, vpair_margin_ff_cold. Every 1.8 V pair should stay at or below 1.95 V at ff_cold, and the worst are 1.953 to 1.960 V, under the specification's 1.98 V. The failure note on the driver's inner nodes explains why.
+The harmonic rows ask for at most -30 dBc at the second and third harmonic in both bands. c2_switch holds three of them: lnotch with Csw notches 3.6 GHz with M4 on, and the trap across M4 puts a zero near 2.7 GHz with M4 off. They cost 0.23 dB of Pout at 900 MHz and 0.43 dB at 1.8 GHz at ss_hot. The low band's second harmonic falls on the high band's carrier, and every network tried that lowers it costs more Pout at 900 MHz than the stage has. The failure note "The low band's second harmonic costs more Pout at 900 MHz than the stage has" gives the five attempts. You must filter the harmonics off the chip, the 900 MHz band's second above all.
+
+`signoff/pending` also lists one aim of the project's own, vpair_margin_ff_cold. Every 1.8 V pair should stay at or below 1.95 V at ff_cold, and the worst are 1.961 to 1.971 V, under the specification's 1.98 V. The failure note on the driver's inner nodes explains why.
 
 `signoff run signoff/pa_core.toml` at the same commit ends SIGNOFF PASS, with zero DRC errors, an LVS match and the shunt ratio of the extracted core alone (1.870 to 2.149).
 
 ### Wiring resistance
 
-The extraction carries capacitance only. `make layout` therefore prints the resistance and current density of every strap of pa_core from its drawn geometry, and stops if any is over the kit's electromigration limit. `make wires` runs pa_900 and pa_1800 at ss_hot with those resistances as ladders over the six columns. At commit 3d1c15e it gave these figures:
+The extraction carries capacitance only. `make layout` therefore prints the resistance and current density of every strap of pa_core from its drawn geometry, and stops if any is over the kit's electromigration limit. `make wires` runs pa_900 and pa_1800 at ss_hot with those resistances as ladders over the six columns. At commit 45f0275 it gave these figures:
 
 | band | Pout without straps | with straps | change | drain efficiency without | with |
 |---|---|---|---|---|---|
-| 900 MHz | 14.260 dBm | 14.184 dBm | -0.076 dB | 40.65% | 39.94% |
-| 1.8 GHz | 14.110 dBm | 14.053 dBm | -0.057 dB | 35.75% | 35.46% |
+| 900 MHz | 14.025 dBm | 13.950 dBm | -0.075 dB | 37.08% | 36.51% |
+| 1.8 GHz | 13.688 dBm | 13.633 dBm | -0.055 dB | 31.38% | 31.16% |
 
-Both changes are within the 0.1 dB that the strap design allows, and both Pout rows stay met with the straps in.
+Both changes are within the 0.1 dB that the strap design allows. But the harmonic notches took 0.23 dB of Pout at 900 MHz at ss_hot, so with the straps in Pout at 900 MHz is 13.95 dBm, 0.05 dB under the 14 dBm row, which the signoff run judges on the capacitance-only extraction. `signoff/pending` lists it as pout_900_with_straps. Before the notches (commit 3d1c15e) the same run gave 14.184 dBm.
 
 ### The model at every corner
 
-The model, `model/eskdualbandpa_model.sv`, solves the Class-E drain with parameters from block simulations at the same corner (the datasheet gives its equations). The model rows are bound at tt. `make sweep` at commit 3d1c15e runs the model bench at each corner and gives these errors against the transistors at 0 dBm in:
+The model, `model/eskdualbandpa_model.sv`, solves the Class-E drain with parameters from block simulations at the same corner (the datasheet gives its equations). The model rows are bound at tt. `make sweep` at commit 45f0275 runs the model bench at each corner and gives these errors against the transistors at 0 dBm in:
 
 | corner | 900 MHz Pout, model | transistors | error | efficiency, model | transistors | error | 1.8 GHz Pout, model | transistors | error | efficiency, model | transistors | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 16.33 dBm | 16.09 dBm | 0.23 dB | 50.2% | 47.9% | 2.3 pts | 15.53 dBm | 15.64 dBm | 0.11 dB | 39.9% | 40.7% | 0.9 pts |
-| ss_hot | 14.62 dBm | 14.26 dBm | 0.36 dB | 43.4% | 40.6% | 2.8 pts | 14.20 dBm | 14.12 dBm | 0.09 dB | 36.8% | 35.7% | 1.1 pts |
-| ss_cold | 15.53 dBm | 15.22 dBm | 0.31 dB | 50.4% | 48.9% | 1.5 pts | 15.18 dBm | 15.03 dBm | 0.16 dB | 41.0% | 42.5% | 1.5 pts |
-| ff_cold | 17.77 dBm | 17.70 dBm | 0.07 dB | 57.0% | 54.7% | 2.3 pts | 16.23 dBm | 16.56 dBm | 0.33 dB | 43.1% | 43.4% | 0.3 pts |
+| tt | 16.26 dBm | 15.94 dBm | 0.31 dB | 46.1% | 43.5% | 2.6 pts | 15.62 dBm | 15.61 dBm | 0.02 dB | 38.0% | 38.1% | 0.1 pts |
+| ss_hot | 14.44 dBm | 14.03 dBm | 0.41 dB | 39.8% | 37.0% | 2.8 pts | 14.10 dBm | 13.69 dBm | 0.40 dB | 33.6% | 31.4% | 2.2 pts |
+| ss_cold | 15.41 dBm | 15.04 dBm | 0.38 dB | 46.5% | 44.9% | 1.6 pts | 15.30 dBm | 14.89 dBm | 0.41 dB | 38.4% | 38.4% | 0.0 pts |
+| ff_cold | 17.87 dBm | 17.72 dBm | 0.15 dB | 52.6% | 50.1% | 2.6 pts | 16.32 dBm | 16.59 dBm | 0.27 dB | 42.1% | 43.1% | 0.9 pts |
 
 Pout agrees within 0.5 dB everywhere. The model reads drain efficiency up to 3 points high at 900 MHz, because it leaves out the charge of the node between M1 and M2 (failure note "The model reads drain efficiency about 3 points high at 900 MHz").
 

@@ -1,22 +1,23 @@
 # eskdualbandpa datasheet
 
-eskdualbandpa is a dual-band Class-E driver amplifier for 900 MHz and 1.8 GHz, delivered as hard IP on SKY130. It turns a 0 dBm sine from 50 ohm into at least 14 dBm (900 MHz) or 13 dBm (1.8 GHz) into a 50 ohm load. One cascode power stage serves both bands. You select the band with a static pin, and two g5v0d10v5 switches on the chip retune the stage. M3 switches C3 into the drain's shunt capacitance for 900 MHz, and M4 switches Csw into the load network for 1.8 GHz.
+eskdualbandpa is a dual-band Class-E driver amplifier for 900 MHz and 1.8 GHz, delivered as hard IP on SKY130. It turns a 0 dBm sine from 50 ohm into at least 14 dBm (900 MHz) or 13 dBm (1.8 GHz) into a 50 ohm load. One cascode power stage serves both bands. You select the band with a static pin, and two g5v0d10v5 switches on the chip retune the stage. M3 switches C3 into the drain's shunt capacitance for 900 MHz, and M4 switches Csw into the load network for 1.8 GHz. A notch coil in series with Csw and a trap across M4 hold the third harmonic at 900 MHz and the second and third at 1.8 GHz under -30 dBc.
 
 ```
           vdd                               vddpa
            |                                  |
-rfin --[bias_buffer]--x--[pa_driver]--g1--+  choke 21.1 nH
+rfin --[bias_buffer]--x--[pa_driver]--g1--+  choke 13.8 nH
          | input inverter, Rf             |    |
          | supply detector -> en_drv      |  drain --L2--a--C2--b--Ls--rfout
          | band -> g3, g4                 |    |               |        |
          | vb3, vb4 (15/19 vdd)         [pa_core]          [c2_switch]  Lp
          +------------------------------ M1 nfet_01v8       M4 g5v0d10v5 |
-                                         M2 g5v0d10v5,      and Csw     vss
+                                         M2 g5v0d10v5,      Csw, lnotch vss
+                                                            and trap
                                             gate at vdd
                                          C3 + M3 g5v0d10v5
 ```
 
-pa_core is drawn and extracted. The other blocks and the coils are schematic, and the coils (Q = 10) sit off the drawn core. Unless a section says otherwise, every figure below comes from `signoff run signoff/eskdualbandpa.toml` at commit 3d1c15e, with pa_core from its extraction and the other blocks from their schematics.
+pa_core is drawn and extracted. The other blocks and the coils are schematic, and the coils (Q = 10) sit off the drawn core. Unless a section says otherwise, every figure below comes from `signoff run signoff/eskdualbandpa.toml` at commit 45f0275, with pa_core from its extraction and the other blocks from their schematics.
 
 ## Ports
 
@@ -48,14 +49,14 @@ Apply vddpa before or together with vdd. The benches ramp vdd with vddpa already
 
 With en high and a carrier at rfin, the input inverter drives pa_driver, which switches g1 (M1's gate) rail to rail. Drive the band pin before you enable the carrier, or allow the band switching time below. M3's and M4's gates are filtered so that their Cgd ripple stays off the 1.8 V logic, and they take up to 0.76 us to settle.
 
-The switching times and idle currents come from the pa_switching bench at every corner (`make datasheet` at commit 3d1c15e, also written to `build/datasheet/switching.csv`):
+The switching times and idle currents come from the pa_switching bench at every corner (`make datasheet` at commit 45f0275, also written to `build/datasheet/switching.csv`):
 
 | quantity | tt | worst (corner) |
 |---|---|---|
-| enable, en rising to Pout within 1 dB | 11.6 ns | 14.0 ns (ss_hot) |
-| disable, en falling to the last peak above a tenth of the amplitude | 10.9 ns | 14.4 ns (ss_cold) |
-| band low to high, to 90% of M3's and M4's gate swing | 649 ns | 760 ns (ss_hot) |
-| band high to low, same | 607 ns | 699 ns (ss_hot) |
+| enable, en rising to Pout within 1 dB | 10.6 ns | 14.0 ns (ss_hot) |
+| disable, en falling to the last peak above a tenth of the amplitude | 13.1 ns | 16.6 ns (ss_cold) |
+| band low to high, to 90% of M3's and M4's gate swing | 650 ns | 762 ns (ss_hot) |
+| band high to low, same | 564 ns | 656 ns (ss_hot) |
 | idle current from vdd, en low, no carrier | 0.336 mA | 0.517 mA (ff_cold) |
 | idle current from vddpa, en low, no carrier | 2.7 nA | 13.6 nA (ss_hot) |
 | current from vdd, en low, 0 dBm carrier at rfin | 0.205 mA | 0.255 mA (ff_cold) |
@@ -66,25 +67,41 @@ The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C)
 
 | corner | Pout, 900 MHz | drain efficiency, 900 MHz | Pout, 1.8 GHz | drain efficiency, 1.8 GHz |
 |---|---|---|---|---|
-| tt | 16.09 dBm | 47.9% | 15.64 dBm | 40.7% |
-| ss_hot | 14.26 dBm | 40.6% | 14.12 dBm | 35.7% |
-| ss_cold | 15.22 dBm | 48.9% | 15.03 dBm | 42.5% |
-| ff_cold | 17.70 dBm | 54.7% | 16.56 dBm | 43.4% |
+| tt | 15.94 dBm | 43.5% | 15.61 dBm | 38.1% |
+| ss_hot | 14.03 dBm | 37.0% | 13.69 dBm | 31.3% |
+| ss_cold | 15.04 dBm | 44.9% | 14.89 dBm | 38.4% |
+| ff_cold | 17.72 dBm | 50.1% | 16.59 dBm | 43.1% |
 
-The total DC power at tt is 103.6 mW at 900 MHz and 127.2 mW at 1.8 GHz. Four mismatch samples at tt give 16.08 to 16.10 dBm at 900 MHz and 15.61 to 15.66 dBm at 1.8 GHz.
+The total DC power at tt is 109.1 mW at 900 MHz and 132.6 mW at 1.8 GHz. Four mismatch samples at tt give 15.93 to 15.95 dBm at 900 MHz and 15.57 to 15.63 dBm at 1.8 GHz. These figures come from `signoff run signoff/eskdualbandpa.toml` at commit 45f0275.
+
+### Load network
+
+The coils are lumped and off the drawn core, with Q = 10 at the band's carrier. The capacitors are the kit's MIM units.
+
+| element | value | between | role |
+|---|---|---|---|
+| choke | 13.8 nH, 0.5 ohm DC | vddpa and drain | DC feed, finite at 900 MHz, absorbs the feed term |
+| L2 | 3.20 nH | drain and a | series coil of the Class-E load |
+| C2 | 7.0 pF, four MIM units | a and b | series capacitor and DC block |
+| lnotch | 0.95 nH | b and Csw | with Csw, a notch at 3.6 GHz while M4 is on |
+| Csw | 2.0 pF, four MIM units | lnotch and n4 | retunes the load for 1.8 GHz through M4 |
+| M4 | 8000 um g5v0d10v5 | n4 and vss | on at 1.8 GHz (0.53 ohm), off at 900 MHz (2.9 pF), gate bypassed, drain biased from vb4 |
+| ltrap, Cblk | 0.73 nH, 15.5 pF in four MIM units | n4 and vss | across M4, a zero of the branch near 2.7 GHz while M4 is off |
+| Ls | 0.01 nH | b and rfout | series coil, kept near zero by the search |
+| Lp | 5.54 nH | rfout and vss | shunt coil of the port's L-match |
 
 ### Harmonics
 
-The output network has no harmonic filter yet, so the load sees the harmonics below. Each is the harmonic of v(rfout) at the 50 ohm load against the carrier, over the last ten cycles, from `signoff sim signoff/eskdualbandpa.toml pa_900` and `pa_1800` at each corner at commit f0ad5e9.
+c2_switch notches the high band's second harmonic (lnotch with Csw, 3.6 GHz with M4 on) and the low band's third (the trap across M4, a zero of the branch near 2.7 GHz with M4 off). Nothing notches the low band's second harmonic, which falls on the high band's carrier. Each figure is the harmonic of v(rfout) at the 50 ohm load against the carrier, over the last ten cycles, from `signoff run signoff/eskdualbandpa.toml` at commit 45f0275.
 
 | corner | 2nd, 900 MHz | 3rd, 900 MHz | 2nd, 1.8 GHz | 3rd, 1.8 GHz |
 |---|---|---|---|---|
-| tt | -15.8 dBc | -17.5 dBc | -10.7 dBc | -29.6 dBc |
-| ss_hot | -18.2 dBc | -17.4 dBc | -14.1 dBc | -29.7 dBc |
-| ss_cold | -18.3 dBc | -16.9 dBc | -15.2 dBc | -29.0 dBc |
-| ff_cold | -14.7 dBc | -17.8 dBc | -8.8 dBc | -28.4 dBc |
+| tt | -15.9 dBc | -40.3 dBc | -41.4 dBc | -35.8 dBc |
+| ss_hot | -18.0 dBc | -33.6 dBc | -45.8 dBc | -34.6 dBc |
+| ss_cold | -17.6 dBc | -33.4 dBc | -48.9 dBc | -34.2 dBc |
+| ff_cold | -15.4 dBc | -31.8 dBc | -32.0 dBc | -36.9 dBc |
 
-The second harmonic of the 900 MHz band falls on the 1.8 GHz carrier. You must filter every harmonic off the chip before an antenna.
+M4's drain n4 stays between 0.99 and 1.96 V at ff_cold with M4 off at 900 MHz, so its junction stays reverse-biased and its channel off, and between -0.06 and 0.06 V with M4 on at 1.8 GHz (m4_drain_min_v and m4_drain_max_v of pa_900 and pa_1800). You must filter every harmonic off the chip before an antenna, and the second harmonic of the 900 MHz band most of all.
 
 ## Specification
 
@@ -92,43 +109,43 @@ Every row of the specification and every row of the project's own is met at ever
 
 | parameter | condition | limit | typical (tt) | worst (corner) |
 |---|---|---|---|---|
-| output power, 900 MHz | 0 dBm in | at least 14 dBm | 16.09 dBm | 14.26 dBm (ss_hot) |
-| output power, 1.8 GHz | 0 dBm in | at least 13 dBm | 15.64 dBm | 14.12 dBm (ss_hot) |
-| drain efficiency, 900 MHz | 0 dBm in | at least 30% | 47.9% | 40.6% (ss_hot) |
-| drain efficiency, 1.8 GHz | 0 dBm in | at least 20% | 40.7% | 35.7% (ss_hot) |
-| drain efficiency, 1.8 GHz, stretch | tt | at least 30% | 40.7% | |
+| output power, 900 MHz | 0 dBm in | at least 14 dBm | 15.94 dBm | 14.03 dBm (ss_hot) |
+| output power, 1.8 GHz | 0 dBm in | at least 13 dBm | 15.61 dBm | 13.69 dBm (ss_hot) |
+| drain efficiency, 900 MHz | 0 dBm in | at least 30% | 43.5% | 37.0% (ss_hot) |
+| drain efficiency, 1.8 GHz | 0 dBm in | at least 20% | 38.1% | 31.3% (ss_hot) |
+| drain efficiency, 1.8 GHz, stretch | tt | at least 30% | 38.1% | |
 | shunt capacitance ratio, C_sh,L over C_sh,H | drain over its swing in each band | 1.8 to 2.2 | 1.973 | 1.870 (ff_cold), 2.149 (ss_cold) |
 | shunt capacitance ratio under mismatch | 16 samples at tt | 1.8 to 2.2 | 1.9732 to 1.9737 | |
-| drain-gate peak, g5v0d10v5, 900 MHz | 1.89 V at ff_cold | at most 5.5 V | 2.67 V | 3.07 V (ff_cold) |
-| drain-gate peak, g5v0d10v5, 1.8 GHz | same | at most 5.5 V | 3.62 V | 3.99 V (ff_cold) |
-| peak across any pair of a 1.8 V device, 900 MHz | same | at most 1.98 V | 1.865 V | 1.957 V (ff_cold) |
-| peak across any pair of a 1.8 V device, 1.8 GHz | same | at most 1.98 V | 1.867 V | 1.953 V (ff_cold) |
-| total DC power, 900 MHz | tt | at most 200 mW | 103.6 mW | |
-| total DC power, 1.8 GHz | tt | at most 200 mW | 127.2 mW | |
+| drain-gate peak, g5v0d10v5, 900 MHz | 1.89 V at ff_cold | at most 5.5 V | 2.58 V | 2.91 V (ff_cold) |
+| drain-gate peak, g5v0d10v5, 1.8 GHz | same | at most 5.5 V | 3.42 V | 4.01 V (ff_cold) |
+| peak across any pair of a 1.8 V device, 900 MHz | same | at most 1.98 V | 1.877 V | 1.965 V (ff_cold) |
+| peak across any pair of a 1.8 V device, 1.8 GHz | same | at most 1.98 V | 1.873 V | 1.962 V (ff_cold) |
+| total DC power, 900 MHz | tt | at most 200 mW | 109.1 mW | |
+| total DC power, 1.8 GHz | tt | at most 200 mW | 132.6 mW | |
 | phase margin of the input loop | loaded by the driver | at least 45 deg | 92.4 deg | 84.3 deg (ss_cold) |
 | start-up of the self-biased input | after the supply ramp | at most 1000 ns | 14 ns | 140 ns (ss_cold) |
-| model Pout against the transistors, 900 MHz | tt | at most 1 dB | 0.23 dB | |
-| model Pout against the transistors, 1.8 GHz | tt | at most 1 dB | 0.11 dB | |
-| output power at -3 dBm in, 900 MHz | ss_hot and ss_cold | at least 14 dBm | | 14.25 dBm (ss_hot) |
-| output power at -3 dBm in, 1.8 GHz | ss_hot and ss_cold | at least 13 dBm | | 14.03 dBm (ss_hot) |
-| drain-gate peak at +3 dBm in | both bands, ff_cold | at most 5.5 V | | 3.99 V (ff_cold) |
-| peak across a 1.8 V pair at +3 dBm in | both bands, ff_cold | at most 1.98 V | | 1.959 V (ff_cold) |
-| drain-gate peak through a drive stop and en falling | eight phases each, 1.8 GHz | at most 5.5 V | 3.73 V | 4.00 V (ff_cold) |
-| peak across a 1.8 V pair, same | same | at most 1.98 V | 1.874 V | 1.958 V (ff_cold) |
-| drain-gate peak through supply ramps and en under the carrier | ramps of 100 ns and 10 us | at most 5.5 V | 2.97 V | 3.37 V (ff_cold) |
-| peak across a 1.8 V pair, same | same | at most 1.98 V | 1.867 V | 1.954 V (ff_cold) |
-| efficiency gained by M3's right state, 900 MHz | tt | at least 3 points | 4.05 points | |
-| efficiency gained by M3's right state, 1.8 GHz | tt | at least 3 points | 23.2 points | |
-| switching point, 900 MHz (von_ratio) | tt | at most 0.25 | 0.567, unmet | |
-| switching point, 1.8 GHz (von_ratio) | tt | at most 0.25 | 0.937, unmet | |
-| drain-gate peak into a VSWR of 3 | eight phases, both bands, ff_cold | at most 5.5 V | | 5.01 V (ff_cold) |
-| peak across a 1.8 V pair, same | same | at most 1.98 V | | 1.958 V (ff_cold) |
-| 2nd harmonic, 900 MHz | every corner | at most -30 dBc | -15.8 dBc, unmet | -14.7 dBc (ff_cold) |
-| 3rd harmonic, 900 MHz | every corner | at most -30 dBc | -17.5 dBc, unmet | -16.9 dBc (ss_cold) |
-| 2nd harmonic, 1.8 GHz | every corner | at most -30 dBc | -10.7 dBc, unmet | -8.8 dBc (ff_cold) |
-| 3rd harmonic, 1.8 GHz | every corner | at most -30 dBc | -29.6 dBc, unmet | -28.4 dBc (ff_cold) |
+| model Pout against the transistors, 900 MHz | tt | at most 1 dB | 0.31 dB | |
+| model Pout against the transistors, 1.8 GHz | tt | at most 1 dB | 0.02 dB | |
+| output power at -3 dBm in, 900 MHz | ss_hot and ss_cold | at least 14 dBm | | 14.02 dBm (ss_hot) |
+| output power at -3 dBm in, 1.8 GHz | ss_hot and ss_cold | at least 13 dBm | | 13.63 dBm (ss_hot) |
+| drain-gate peak at +3 dBm in | both bands, ff_cold | at most 5.5 V | | 4.02 V (ff_cold) |
+| peak across a 1.8 V pair at +3 dBm in | both bands, ff_cold | at most 1.98 V | | 1.966 V (ff_cold) |
+| drain-gate peak through a drive stop and en falling | eight phases each, 1.8 GHz | at most 5.5 V | 3.70 V | 4.36 V (ff_cold) |
+| peak across a 1.8 V pair, same | same | at most 1.98 V | 1.888 V | 1.971 V (ff_cold) |
+| drain-gate peak through supply ramps and en under the carrier | ramps of 100 ns and 10 us | at most 5.5 V | 2.67 V | 3.32 V (ff_cold) |
+| peak across a 1.8 V pair, same | same | at most 1.98 V | 1.872 V | 1.961 V (ff_cold) |
+| efficiency gained by M3's right state, 900 MHz | tt | at least 3 points | 3.45 points | |
+| efficiency gained by M3's right state, 1.8 GHz | tt | at least 3 points | 19.7 points | |
+| switching point, 900 MHz (von_ratio) | tt | at most 0.25 | 0.638, unmet | |
+| switching point, 1.8 GHz (von_ratio) | tt | at most 0.25 | 0.994, unmet | |
+| drain-gate peak into a VSWR of 3 | eight phases, both bands, ff_cold | at most 5.5 V | | 5.06 V (ff_cold) |
+| peak across a 1.8 V pair, same | same | at most 1.98 V | | 1.968 V (ff_cold) |
+| 2nd harmonic, 900 MHz | every corner | at most -30 dBc | -15.9 dBc, unmet | -15.4 dBc (ff_cold) |
+| 3rd harmonic, 900 MHz | every corner | at most -30 dBc | -40.3 dBc | -31.8 dBc (ff_cold) |
+| 2nd harmonic, 1.8 GHz | every corner | at most -30 dBc | -41.4 dBc | -32.0 dBc (ff_cold) |
+| 3rd harmonic, 1.8 GHz | every corner | at most -30 dBc | -35.8 dBc | -34.2 dBc (ss_cold) |
 
-The switching-point rows ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 and 7.8 ohm for the extracted shunt capacitance, and every network that met these rows lost the output-power rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" has the four attempts, and both rows stand in signoff/pending with their figures. The harmonic rows are unmet because the network has no filter yet (failure note "The filtered network costs more Pout at 900 MHz than the stage has"). The VSWR rows come from `signoff sim signoff/eskdualbandpa.toml pa_vswr --corner ff_cold` at commit 5d367ef (the same figures came from `signoff run` at commit f86e47f), and the harmonic figures from pa_900 and pa_1800 at each corner at commit f0ad5e9.
+The switching-point rows ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 and 7.8 ohm for the extracted shunt capacitance, and every network that met these rows lost the output-power rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" has the four attempts, and both rows stand in signoff/pending with their figures. Three harmonic rows are met. The second harmonic at 900 MHz is unmet: every network tried that lowers it costs more Pout at 900 MHz at ss_hot than the stage has (failure note "The low band's second harmonic costs more Pout at 900 MHz than the stage has"). Every figure in the table comes from `signoff run signoff/eskdualbandpa.toml` at commit 45f0275, except the shunt ratio, input loop and start-up rows, whose blocks did not change and whose figures that run repeated.
 
 ## Limits of use
 
@@ -136,19 +153,19 @@ These are the largest stresses that the benches found, each at its worst corner.
 
 | condition | peak drain-gate, g5v0d10v5 (limit 5.5 V) | peak pair, 1.8 V devices (limit 1.98 V) | bench |
 |---|---|---|---|
-| +3 dBm input, both bands | 3.99 V (ff_cold) | 1.959 V (ff_cold) | pa_drive_range |
-| wrong band setting, 0 dBm | 4.22 V (ff_cold) | 1.959 V (ff_cold) | crossings, see doc/crossings.md |
-| vdd ramps of 100 ns and 10 us with vddpa present, en toggled under the carrier | 3.37 V (ff_cold) | 1.954 V (ff_cold) | pa_sequence |
-| drive stopped or en falling at any phase, 1.8 GHz | 4.00 V (ff_cold) | 1.958 V (ff_cold) | pa_stop |
-| load at a VSWR of 3, eight phases, both bands, 0 dBm | 5.01 V (ff_cold, 1.8 GHz, phase 45 degrees) | 1.958 V (ff_cold, 900 MHz, phase 315 degrees) | pa_vswr |
+| +3 dBm input, both bands | 4.02 V (ff_cold) | 1.966 V (ff_cold) | pa_drive_range |
+| wrong band setting, 0 dBm | 4.22 V (ff_cold) | 1.959 V (ff_cold) | crossings, see doc/crossings.md (before the harmonic notches, not rerun) |
+| vdd ramps of 100 ns and 10 us with vddpa present, en toggled under the carrier | 3.32 V (ff_cold) | 1.961 V (ff_cold) | pa_sequence |
+| drive stopped or en falling at any phase, 1.8 GHz | 4.36 V (ff_cold) | 1.971 V (ff_cold) | pa_stop |
+| load at a VSWR of 3, eight phases, both bands, 0 dBm | 5.06 V (ff_cold) | 1.968 V (ff_cold) | pa_vswr |
 
-Into a load at a VSWR of 3 the stage keeps running at every phase. Pout into the load's resistance spans 14.3 to 18.2 dBm at 900 MHz and 12.8 to 18.4 dBm at 1.8 GHz at ff_cold, and 12.9 to 16.2 dBm and 12.9 to 16.6 dBm at tt (pa_vswr at commit 5d367ef, whose circuit is the same). The lowest figure falls where the load is about 30 + j40 ohm at 1.8 GHz. The load is a resistor in series with a lumped coil (Q = 30) or with MIM capacitors behind the 1 nH output bondwire. No row bounds Pout into a mismatched load.
+Into a load at a VSWR of 3 the stage keeps running at every phase. Pout into the load's resistance spans 14.7 to 17.7 dBm at 900 MHz and 13.3 to 18.0 dBm at 1.8 GHz at ff_cold (pa_vswr in `signoff run` at commit 45f0275; tt was not rerun on this network). The lowest figure falls where the load is 30 + j40 ohm at 1.8 GHz. The load is a resistor in series with a lumped coil (Q = 30) or with MIM capacitors behind the 1 nH output bondwire. No row bounds Pout into a mismatched load.
 
-Keep the input at or below +3 dBm, because the input level above that is not simulated. Below -3 dBm the output is not held to the specification. The driver keeps switching g1 rail to rail down to the threshold that the model bench finds (at tt -24.5 dBm at 900 MHz and -15.0 dBm at 1.8 GHz, and at worst -6.6 dBm at 1.8 GHz and ss_cold, from `make sweep` at commit 3d1c15e). A wrong band setting does not harm the stage at 0 dBm, but its output is not specified.
+Keep the input at or below +3 dBm, because the input level above that is not simulated. Below -3 dBm the output is not held to the specification. The driver keeps switching g1 rail to rail down to the threshold that the model bench finds (at tt -24.5 dBm at 900 MHz and -15.0 dBm at 1.8 GHz, and at worst -6.6 dBm at 1.8 GHz and ss_cold, from `make sweep` at commit 45f0275). A wrong band setting does not harm the stage at 0 dBm, but its output is not specified.
 
 ## Curves
 
-Pout and drain efficiency against vddpa, from the model (lines, every corner) with the transistor points at 1.71, 1.8 and 1.89 V (markers, tt, vdd and vddpa together). Made by `make sweep` and `make datasheet` at commit 3d1c15e.
+Pout and drain efficiency against vddpa, from the model (lines, every corner) with the transistor points at 1.71, 1.8 and 1.89 V (markers, tt, vdd and vddpa together). Made by `make sweep` and `make datasheet` at commit 45f0275.
 
 ![Pout and drain efficiency against supply, 900 MHz](datasheet_supply_900.png)
 ![Pout and drain efficiency against supply, 1.8 GHz](datasheet_supply_1800.png)
@@ -161,7 +178,7 @@ Pout and drain efficiency across each band, from the transistors at tt with the 
 
 ![Pout and drain efficiency across each band](datasheet_band.png)
 
-The drain and g1 in each band, at tt, from the transistors.
+The drain and g1 in each band, at tt, from the transistors (`make datasheet` at commit 45f0275).
 
 ![drain and g1 at 900 MHz](pa_900_waveforms.png)
 ![drain and g1 at 1.8 GHz](pa_1800_waveforms.png)
@@ -182,17 +199,17 @@ where G(n) are the Fourier coefficients of g(t), Y(k) = 1 / Z(k w), Y(0) = 1 / R
 
 With an ideal switch, harmonics left open and Sokal's load, these equations give Sokal's Pout of 0.5768 V^2 / R, which the testbench checks within 0.05 dB (N. O. Sokal, "Class-E RF Power Amplifiers", QEX, Jan/Feb 2001). Sokal's closed-form finite-Q design equations need a loaded Q above about 1.79, while this network presents Q_out of 0.6 to 0.8, so the model solves the same drain equations at the network's own harmonic impedances.
 
-The model bench (`signoff sim signoff/eskdualbandpa.toml model --corner tt`) takes every parameter from block simulations at the same corner and writes them to model_params.svh in its run folder. The tt values below come from `make sweep` at commit 3d1c15e.
+The model bench (`signoff sim signoff/eskdualbandpa.toml model --corner tt`) takes every parameter from block simulations at the same corner and writes them to model_params.svh in its run folder. The tt values below come from `make sweep` at commit 45f0275.
 
 | parameter | block simulation | tt |
 |---|---|---|
 | switch law, Ron, Isat, n and lambda | pa_core with g1 at vdd, drain swept from 0 to 1.25 vdd, benches/model_stack.sp | 2.87 ohm, 154 mA, 1.93, 0.023 per V, within 3.5% of the sweep |
 | idle current, stack off with the drain at vdd | same | 2.7 nA |
 | C3 and M3's on-resistance | pa_core, AC in both band states, benches/model_switch.sp | 3.09 pF and 2.41 ohm |
-| C_sh, 900 MHz (M3 on) and 1.8 GHz (M3 off) | pa_core with bias_buffer over each band's own drain range, benches/shunt_cap.sp | 4.77 and 2.44 pF |
-| drain range of each band | pa_900 and pa_1800 at the same corner | 0.22 to 3.99 V and 0.22 to 4.15 V |
-| Z at the drain, harmonics 1 to 12, and R_dc | output_network and c2_switch with bias_buffer, AC, benches/model_network.sp | 16.4 + j18.2 and 43.9 + j17.8 ohm at the carriers, 0.50 ohm |
-| network loss at the carrier | same | 1.02 and 0.74 dB |
+| C_sh, 900 MHz (M3 on) and 1.8 GHz (M3 off) | pa_core with bias_buffer over each band's own drain range, benches/shunt_cap.sp | 4.82 and 2.43 pF |
+| drain range of each band | pa_900 and pa_1800 at the same corner | 0.20 to 3.89 V and 0.26 to 4.01 V |
+| Z at the drain, harmonics 1 to 12, and R_dc | output_network and c2_switch with bias_buffer, AC, benches/model_network.sp | 15.9 + j15.8 and 35.4 + j14.3 ohm at the carriers, 0.50 ohm |
+| network loss at the carrier | same | 1.22 and 1.18 dB |
 | g1 duty cycle at 0 dBm | bias_buffer and pa_driver loaded by pa_core fed through Re Z at the carrier, benches/model_driver.sp | 0.498 and 0.522 |
 | input threshold, the lowest level at which g1 swings rail to rail | same, by bisection | -24.5 and -15.0 dBm |
 
@@ -200,10 +217,10 @@ The bench then runs the whole circuit in both bands at the same corner and print
 
 | corner | 900 MHz Pout, model | transistors | error | efficiency, model | transistors | error | 1.8 GHz Pout, model | transistors | error | efficiency, model | transistors | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 16.33 dBm | 16.09 dBm | 0.23 dB | 50.2% | 47.9% | 2.3 pts | 15.53 dBm | 15.64 dBm | 0.11 dB | 39.9% | 40.7% | 0.9 pts |
-| ss_hot | 14.62 dBm | 14.26 dBm | 0.36 dB | 43.4% | 40.6% | 2.8 pts | 14.20 dBm | 14.12 dBm | 0.09 dB | 36.8% | 35.7% | 1.1 pts |
-| ss_cold | 15.53 dBm | 15.22 dBm | 0.31 dB | 50.4% | 48.9% | 1.5 pts | 15.18 dBm | 15.03 dBm | 0.16 dB | 41.0% | 42.5% | 1.5 pts |
-| ff_cold | 17.77 dBm | 17.70 dBm | 0.07 dB | 57.0% | 54.7% | 2.3 pts | 16.23 dBm | 16.56 dBm | 0.33 dB | 43.1% | 43.4% | 0.3 pts |
+| tt | 16.26 dBm | 15.94 dBm | 0.31 dB | 46.1% | 43.5% | 2.6 pts | 15.62 dBm | 15.61 dBm | 0.02 dB | 38.0% | 38.1% | 0.1 pts |
+| ss_hot | 14.44 dBm | 14.03 dBm | 0.41 dB | 39.8% | 37.0% | 2.8 pts | 14.10 dBm | 13.69 dBm | 0.40 dB | 33.6% | 31.4% | 2.2 pts |
+| ss_cold | 15.41 dBm | 15.04 dBm | 0.38 dB | 46.5% | 44.9% | 1.6 pts | 15.30 dBm | 14.89 dBm | 0.41 dB | 38.4% | 38.4% | 0.0 pts |
+| ff_cold | 17.87 dBm | 17.72 dBm | 0.15 dB | 52.6% | 50.1% | 2.6 pts | 16.32 dBm | 16.59 dBm | 0.27 dB | 42.1% | 43.1% | 0.9 pts |
 
 The model reads drain efficiency up to 3 points high at 900 MHz, because it has one node where the stack has two. The failure note "The model reads drain efficiency about 3 points high at 900 MHz" gives the analysis. Its figures are a guide to trends over supply and input level, and the transistor rows remain the reference.
 
@@ -246,27 +263,28 @@ The extraction carries capacitance only, so the wiring is drawn for negligible r
 
 Each strip of the stack's units carries metal1 over 80% of its length from its own band's end, which keeps the coupling between strips of opposite nets lower than full cover would. The strip's uncovered end of length u reaches its metal through li1 (12.8 ohm/sq, 0.17 um wide) and adds 12.8 u^3 / (3 W^2 0.17) ohm to a strip of width W. For the stack's 5 um strips (u = 1 um) that is 1.0 ohm a strip, and over 168 strips on each of the stack's four sides 0.024 ohm in series with the stack. For M3's 10 um strips it is 0.05 ohm in series with M3's 2.7 ohm.
 
-`make wires` runs pa_900 and pa_1800 at ss_hot with every strap as a resistor ladder over the six columns. At commit 3d1c15e Pout moved by -0.076 dB (900 MHz, 14.184 dBm with the straps) and -0.057 dB (1.8 GHz, 14.053 dBm), so both Pout rows stay met with the wiring's resistance in.
+`make wires` runs pa_900 and pa_1800 at ss_hot with every strap as a resistor ladder over the six columns. At commit 45f0275 Pout moved by -0.075 dB (900 MHz, 13.950 dBm with the straps) and -0.055 dB (1.8 GHz, 13.633 dBm). The 1.8 GHz row stays met with the wiring's resistance in, but the 900 MHz figure is 0.05 dB under 14 dBm, because the harmonic notches took 0.23 dB of the margin (signoff/pending, pout_900_with_straps).
 
 ### Area
 
-The drawn core covers 44,020 um^2. `python3 scripts/area.py --core-um2 44020` at commit 3d1c15e estimates the other blocks from their schematics, with each device's footprint as drawn in pa_core (guard rings and MIM spacing included) and 25% more for wiring. The coils, the choke and the bondwires are off chip.
+The drawn core covers 44,020 um^2. `python3 scripts/area.py --core-um2 44020` at commit 45f0275 estimates the other blocks from their schematics, with each device's footprint as drawn in pa_core (guard rings and MIM spacing included) and 25% more for wiring. The coils, the choke and the bondwires are off chip.
 
 | block | area (um^2) |
 |---|---|
 | pa_core, drawn | 44,020 |
 | bias_buffer | 15,330 |
 | pa_driver, most of it the 360 pF of decoupling | 238,600 |
-| c2_switch | 20,220 |
-| output_network, C2 | 7,140 |
-| whole IP | 325,300 (0.33 mm^2) |
+| c2_switch, with the trap's 16 pF of Cblk | 31,050 |
+| output_network, C2 | 5,130 |
+| whole IP | 334,130 (0.33 mm^2) |
 
 ## Not signed off
 
 - The release run (`signoff run signoff/eskdualbandpa.toml --release` at commit 48c2a4e) ends "SIGNOFF FAIL eskdualbandpa (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals", because zvs_900 and zvs_1800 stand open.
-- The 1.95 V aim for every 1.8 V pair at ff_cold is missed by 3 to 10 mV (signoff/pending, vpair_margin_ff_cold). The specification's 1.98 V limit is met.
+- The 1.95 V aim for every 1.8 V pair at ff_cold is missed by 11 to 21 mV (signoff/pending, vpair_margin_ff_cold). The specification's 1.98 V limit is met.
+- The second harmonic at 900 MHz is -15.4 dBc at worst against the row's -30 dBc (signoff/pending, h2_900).
+- With the strap resistances of `make wires` in, Pout at 900 MHz at ss_hot is 13.95 dBm, under the 14 dBm row that the capacitance-only extraction meets at 14.03 dBm (signoff/pending, pout_900_with_straps).
 - The kit's antenna and density rules are not run on pa_core. The DRC run checks every other rule.
 - Wire resistance is not extracted, because Magic's RC extraction of pa_core is too large to simulate. The strap report and `make wires` stand in for it.
 - Only pa_core is drawn. The other blocks are judged as schematics with estimated wire loads, and their area is an estimate.
-- Harmonics are not filtered. The rows h2_900, h3_900, h2_1800 and h3_1800 (at most -30 dBc) are unmet and stand in signoff/pending.
-- The crossings of process, passives, supply and temperature run outside CI (`make crossings`, doc/crossings.md). At the two crossings with hot transistors and low MIM the shunt ratio is about 1.84, inside the row's limit but closer than 0.05 to it.
+- The crossings of process, passives, supply and temperature run outside CI (`make crossings`, doc/crossings.md), and were not rerun on the network with the harmonic notches. At the two crossings with hot transistors and low MIM the shunt ratio is about 1.84, inside the row's limit but closer than 0.05 to it.

@@ -20,4 +20,4 @@ The first three attempts ran the whole circuit on the schematic in the pa_900 an
 A gate drive with its duty cycle set from 0.3 to 0.5 was also tried, as a trial only, with an ideal pulse in place of pa_driver. It moved neither figure enough, and a duty cycle of 0.5 gave the same result as pa_driver.
 
 ## Fix
-The network is searched with von_ratio as the goal and the binding rows as constraints (`scripts/classe.py --tune`, with the extracted core's wiring). The search lowered L2 to 2.46 nH and the choke to 21.1 nH, which absorbs the choke's feed term. It keeps near-Class-E operation at 900 MHz, where the switched capacitor now earns its place, and the technique bench shows the right state of M3 gaining in both bands. The L2 and choke values above are those of that search, and you will find the figures of the landed network in the README. The network search now also scores the harmonics of both bands (see the failure note on the harmonic filter). With the notch coil and trap in c2_switch it moved the choke to 29.9 nH, L2 to 2.90 nH and C2 to 6.5 pF, and von_ratio at tt rose from 0.57 to 0.85 at 900 MHz and stayed at 0.99 at 1.8 GHz: the search gave up switching for a lower second harmonic at 900 MHz.
+The network is searched with von_ratio as the goal and the binding rows as constraints (`scripts/classe.py --tune`, with the extracted core's wiring). The search lowered L2 to 2.46 nH and the choke to 21.1 nH, which absorbs the choke's feed term. It keeps near-Class-E operation at 900 MHz, where the switched capacitor now earns its place, and the technique bench shows the right state of M3 gaining in both bands. The L2 and choke values above are those of that search, and you will find the figures of the landed network in the README. The network search now also scores the harmonics of both bands (see the failure note on the harmonic filter). With the notch coil and trap in c2_switch it moved the choke to 13.8 nH and L2 to 3.20 nH, and C2 was then set to 7.0 pF (failure note on the harmonic filter). von_ratio at tt is 0.638 at 900 MHz and 0.994 at 1.8 GHz on that network, against 0.567 and 0.937 without the notches (`signoff run signoff/eskdualbandpa.toml` at commit 45f0275). A first search whose score weighted the harmonics three times as much went to a 29.9 nH choke and 6.5 pF of C2, with von_ratio 0.85 at 900 MHz, and lost the technique row.
