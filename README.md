@@ -79,7 +79,7 @@ The harmonic rows ask for at most -30 dBc at the second and third harmonic in bo
 
 `signoff/pending` also lists one aim of the project's own, vpair_margin_ff_cold. Every 1.8 V pair should stay at or below 1.95 V at ff_cold, and the worst are 1.961 to 1.971 V, under the specification's 1.98 V. The failure note on the driver's inner nodes explains why.
 
-`signoff run signoff/pa_core.toml` at the same commit ends SIGNOFF PASS, with zero DRC errors, an LVS match and the shunt ratio of the extracted core alone (1.870 to 2.149).
+`signoff run signoff/pa_core.toml` ends SIGNOFF PASS (in the clean-clone `.ci/run` at commit be8a23a), with zero DRC errors, an LVS match and the shunt ratio of the extracted core alone (1.870 to 2.149).
 
 ### Wiring resistance
 
@@ -158,7 +158,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `make sizing` | characterises the stack and reports the network and the whole circuit on the extracted core (`scripts/classe.py`, whose `--tune` searches the network) |
 | `make crossings` | runs the crossings and rewrites `doc/crossings.md` |
 
-`.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`. Where pip refuses to install into the system's python3 (Debian's externally managed Python), it installs pytest and NumPy into a virtual environment under `build/venv` and puts it first on PATH for the rest of the run. Two clean clones at commit dbef6c1 were run with an empty HOME. With the usual PATH, whose python3 is a pyenv Python that pip installs into, `.ci/run` took 604 s on 8 cores, of which `make test` took 599 s. With only the system's python3 on PATH (`env -i PATH=/usr/local/bin:/usr/bin:/bin`), pip refused, the run built `build/venv` and took 538 s, of which `make test` took 524 s. Both ended SIGNOFF OPEN for eskdualbandpa, with only zvs_900 and zvs_1800 open, and SIGNOFF PASS for pa_core. With the harmonic rows and pa_vswr added, a clean clone at commit f86e47f with an empty HOME and the usual PATH ran `.ci/run` in 456 s, of which `make test` took 452 s. It ended SIGNOFF OPEN for eskdualbandpa, with zvs_900, zvs_1800 and the four harmonic rows open, and SIGNOFF PASS for pa_core.
+`.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`. Where pip refuses to install into the system's python3 (Debian's externally managed Python), it installs pytest and NumPy into a virtual environment under `build/venv` and puts it first on PATH for the rest of the run. Two clean clones at commit dbef6c1 were run with an empty HOME. With the usual PATH, whose python3 is a pyenv Python that pip installs into, `.ci/run` took 604 s on 8 cores, of which `make test` took 599 s. With only the system's python3 on PATH (`env -i PATH=/usr/local/bin:/usr/bin:/bin`), pip refused, the run built `build/venv` and took 538 s, of which `make test` took 524 s. Both ended SIGNOFF OPEN for eskdualbandpa, with only zvs_900 and zvs_1800 open, and SIGNOFF PASS for pa_core. With the harmonic rows and pa_vswr added, a clean clone at commit f86e47f with an empty HOME and the usual PATH ran `.ci/run` in 456 s, of which `make test` took 452 s. It ended SIGNOFF OPEN for eskdualbandpa, with zvs_900, zvs_1800 and the four harmonic rows open, and SIGNOFF PASS for pa_core. With the harmonic notches, a clean clone at commit be8a23a with an empty HOME and the usual PATH ran `.ci/run` in 522 s, of which `make test` took 518 s. It ended SIGNOFF OPEN for eskdualbandpa, with zvs_900, zvs_1800 and h2_900 open, and SIGNOFF PASS for pa_core.
 
 `signoff run signoff/eskdualbandpa.toml --release` at commit 48c2a4e ends with the line below, because zvs_900 and zvs_1800 stand open and a release admits no open item unless its row carries an out_of_reach record:
 
