@@ -105,7 +105,7 @@ M4's drain n4 stays between 0.99 and 1.96 V at ff_cold with M4 off at 900 MHz, s
 
 ## Specification
 
-Every row of the specification and every row of the project's own is met at every corner it names, except the two switching-point rows and the four harmonic rows at the end. The limits and corners are in `signoff/eskdualbandpa.limits.toml`, and the project's rows in `signoff/eskdualbandpa.toml`.
+Every row of the specification and every row of the project's own is met at every corner it names, except the two switching-point rows and the second harmonic at 900 MHz. The limits and corners are in `signoff/eskdualbandpa.limits.toml`, and the project's rows in `signoff/eskdualbandpa.toml`.
 
 | parameter | condition | limit | typical (tt) | worst (corner) |
 |---|---|---|---|---|
