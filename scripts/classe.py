@@ -149,7 +149,7 @@ def drain_model(values, frequency, band):
     port = 1 / (1 / load + 1 / coil(values["lp"], frequency, band))
     switch = switch_branch(values, frequency, band)
     node_b = 1 / (1 / (coil(values["ls"], frequency, band) + port) + 1 / switch)
-    network = coil(values["l2"], frequency, band) + node_b + 1 / (1j * omega(frequency) * values["c2"])
+    network = coil(values["l2"], frequency, band) + node_b + capacitor(values["c2"], frequency)
     choke = 1 / (1 / (1j * omega(frequency) * values["lchoke"] + CHOKE_DC_OHM)
                  + 1 / (omega(band) * values["lchoke"] * COIL_Q))
     return 1 / (1 / network + 1 / choke)
@@ -255,8 +255,9 @@ def whole_circuit(corner, frequency, values, extra="", core=None, m3_held_off=Fa
     return figure
 
 
-SEARCH_CASES = [("tt", LOW), ("tt", HIGH), ("ss_hot", LOW), ("ss_hot", HIGH), ("ff_cold", LOW), ("ff_cold", HIGH),
-                ("tt_m3_off", LOW)]
+# corner, carrier, and M3 held off on the technique bench's top level
+SEARCH_CASES = [("tt", LOW, False), ("tt", HIGH, False), ("ss_hot", LOW, False), ("ss_hot", HIGH, False),
+                ("ff_cold", LOW, False), ("ff_cold", HIGH, False), ("tt", LOW, True)]
 
 
 def score(figures):
@@ -270,10 +271,10 @@ def score(figures):
     """
     result = 0.0
     cases = dict(zip(SEARCH_CASES, figures))
-    gain = cases[("tt", LOW)]["drain_eff_pct"] - cases[("tt_m3_off", LOW)]["drain_eff_pct"]
+    gain = cases[("tt", LOW, False)]["drain_eff_pct"] - cases[("tt", LOW, True)]["drain_eff_pct"]
     result -= 10 * max(0.0, TECHNIQUE_PTS + TECHNIQUE_MARGIN_PTS - gain)
-    for (corner, frequency), figure in zip(SEARCH_CASES, figures):
-        if corner == "tt_m3_off":
+    for (corner, frequency, m3_held_off), figure in zip(SEARCH_CASES, figures):
+        if m3_held_off:
             continue
         for name in ("h2_dbc", "h3_dbc"):
             result -= HARMONIC_WEIGHT * max(0.0, figure[name] - (HARMONIC_DBC - HARMONIC_MARGIN_DB))
@@ -294,8 +295,7 @@ def search(values, steps, workers):
 
     def evaluate(candidates):
         jobs = [(candidate, case) for candidate in candidates for case in SEARCH_CASES]
-        figures = list(pool.map(lambda job: whole_circuit(job[1][0].replace("_m3_off", ""), job[1][1], job[0],
-                                                           m3_held_off=job[1][0].endswith("_m3_off")), jobs))
+        figures = list(pool.map(lambda job: whole_circuit(job[1][0], job[1][1], job[0], m3_held_off=job[1][2]), jobs))
         return [score(figures[index:index + len(SEARCH_CASES)])
                 for index in range(0, len(figures), len(SEARCH_CASES))]
 
