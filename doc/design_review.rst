@@ -226,4 +226,4 @@ Rows 25, 26 and 34 come from the same review and from the reading of the plan fo
      - blocks pout_900
      - A parallel tank at 1.8 GHz in series with the port, shorted by a switch in an isolated p-well in the high band, with the filter's loss at 900 MHz budgeted at 0.23 dB.
      - pa_900 at ss_hot
-     - Open for the low band's second harmonic. The series tank cost 1.35 dB at 900 MHz at tt with the switch's well junctions left out, and ngspice did not run it with them. Notches through M4's off state were corner-sensitive or cost 0.76 dB and more. A linear search over the cap corners put -26 dBc at every corner at 0.9 dB. The landed filter has no series switch and no notch at 1.8 GHz. It costs 0.23 dB at 900 MHz at ss_hot, where pout_900 is 14.03 dBm (``signoff run`` at commit 45f0275).
+     - Open for the low band's second harmonic. The series tank cost 1.35 dB at 900 MHz at tt with the switch's well junctions left out, and ngspice did not run it with them. Notches through M4's off state were corner-sensitive or cost 0.76 dB and more (whole-circuit runs on copies of the cells at commit 96ccb03). A search of a linear model outside the project, over the cap corners, put -26 dBc at every corner at 0.9 dB (failure note "The low band's second harmonic costs more Pout at 900 MHz than the stage has"). The landed filter has no series switch and no notch at 1.8 GHz. It costs 0.23 dB at 900 MHz at ss_hot, where pout_900 is 14.03 dBm (``signoff run`` at commit 45f0275).

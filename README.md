@@ -75,7 +75,7 @@ Each figure below is the worst over the corners tt, ss_hot, ss_cold and ff_cold,
 
 The datasheet lists every row. All are met except zvs_900, zvs_1800 and h2_900, which stand in `signoff/pending` with their figures. The switching rows ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 ohm (900 MHz) and 7.8 ohm (1.8 GHz) for the extracted shunt capacitance (4.79 and 2.42 pF at tt, with an ideal choke), and every network that met the zvs rows lost the Pout rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" in `doc/failures/` has the four attempts, the last in the region of turn-on at zero voltage without zero slope.
 
-The harmonic rows ask for at most -30 dBc at the second and third harmonic in both bands. c2_switch holds three of them: lnotch with Csw notches 3.6 GHz with M4 on, and the trap across M4 puts a zero near 2.7 GHz with M4 off. They cost 0.23 dB of Pout at 900 MHz and 0.43 dB at 1.8 GHz at ss_hot. The low band's second harmonic falls on the high band's carrier, and every network tried that lowers it costs more Pout at 900 MHz than the stage has. The failure note "The low band's second harmonic costs more Pout at 900 MHz than the stage has" gives the five attempts. You must filter the harmonics off the chip, the 900 MHz band's second above all.
+The harmonic rows ask for at most -30 dBc at the second and third harmonic in both bands. c2_switch holds three of them: lnotch with Csw notches 3.6 GHz with M4 on, and the trap across M4 puts a zero near 2.7 GHz with M4 off. They cost 0.23 dB of Pout at 900 MHz and 0.43 dB at 1.8 GHz at ss_hot (`signoff run signoff/eskdualbandpa.toml` at commit 45f0275 against the same at commit 3d1c15e). The low band's second harmonic falls on the high band's carrier, and every network tried that lowers it costs more Pout at 900 MHz than the stage has. The failure note "The low band's second harmonic costs more Pout at 900 MHz than the stage has" gives the five attempts. You must filter the harmonics off the chip, the 900 MHz band's second above all.
 
 `signoff/pending` also lists one aim of the project's own, vpair_margin_ff_cold. Every 1.8 V pair should stay at or below 1.95 V at ff_cold, and the worst are 1.961 to 1.971 V, under the specification's 1.98 V. The failure note on the driver's inner nodes explains why.
 
