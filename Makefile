@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/eskdualbandpa.toml
 
-.PHONY: test pytest model-test signoff sim sizing probes plots datasheet sweep clean
+.PHONY: test pytest model-test rtl-test rtl-cosim signoff sim sizing probes plots datasheet sweep clean
 
-test: probes pytest model-test extract signoff
+test: probes pytest model-test rtl-test extract signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -24,6 +24,18 @@ model-test:
 	verilator -f model/verilator.f --Mdir build/model_tb model/eskdualbandpa_model.sv \
 	  model/eskdualbandpa_model_tb.sv --top-module eskdualbandpa_model_tb > build/model_tb/verilator.log
 	build/model_tb/Veskdualbandpa_model_tb
+
+# Build ramp_ctrl's testbench in Icarus and run every case in tests/cases
+rtl-test:
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -I rtl -o build/rtl/ramp_ctrl_tb.vvp rtl/ramp_ctrl.sv tests/ramp_ctrl_tb.sv
+	ls tests/cases/ramp_ctrl_*.txt > build/rtl/cases.txt
+	vvp -n build/rtl/ramp_ctrl_tb.vvp +cases=build/rtl/cases.txt
+
+# Compile ramp_ctrl for d_cosim (simulation="ivlng"), which loads build/rtl/ramp_ctrl.vvp
+rtl-cosim:
+	@mkdir -p build/rtl
+	iverilog -g2012 -I rtl -o build/rtl/ramp_ctrl.vvp rtl/ramp_ctrl.sv
 
 # Sweep the model over supply and input level at every corner, outside CI
 sweep: extract
