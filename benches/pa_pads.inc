@@ -1,5 +1,6 @@
 * Pads and bondwires of the whole-circuit benches
-* A deck that includes this sets fband, drives vdd, vddpa, band, en and source_50, and loads rfout.
+* A deck that includes this sets fband, drives vdd, vddpa, source_50 and the logic's nets band_pa, en_pa,
+* code0 to code7 (benches/pa_logic_held.inc or ramp_ctrl), and loads rfout and reg_low.
 
 .param rbond={6.2832*fband*1e-9/30}
 
@@ -27,12 +28,6 @@ rbond_vss5 bond_vss5 0 {rbond}
 lbond_vss6 vss_pad bond_vss6 1n
 rbond_vss6 bond_vss6 0 {rbond}
 
-* Bond the static pins
-lbond_band band bond_band 1n
-rbond_band bond_band band_pad {rbond}
-lbond_en en bond_en 1n
-rbond_en bond_en en_pad {rbond}
-
 * Bond the input
 lbond_rfin source_50 bond_rfin 1n
 rbond_rfin bond_rfin rfin_pad {rbond}
@@ -41,4 +36,4 @@ rbond_rfin bond_rfin rfin_pad {rbond}
 lbond_rfout rfout_pad bond_rfout 1n
 rbond_rfout bond_rfout rfout {rbond}
 
-xdut rfin_pad rfout_pad band_pad en_pad vdd_pad vddpa_pad vss_pad eskdualbandpa
+xdut rfin_pad rfout_pad band_pa en_pa code0 code1 code2 code3 code4 code5 code6 code7 reg_low vdd_pad vddpa_pad vss_pad eskdualbandpa

@@ -18,6 +18,7 @@ bsource source 0 v = carrier*0.632*sin(6.2832*fband*time)
 rsource source source_50 50
 
 .include benches/pa_pads.inc
+.include benches/pa_logic_held.inc
 
 * Load with 50 ohm
 rload rfout 0 50

@@ -23,6 +23,7 @@ bsource source 0 v = 0.632*sin(6.2832*fband*time)*(sweep == 1 ? min(1, max(0, 1 
 rsource source source_50 50
 
 .include benches/pa_pads.inc
+.include benches/pa_logic_held.inc
 
 * Load with 50 ohm
 rload rfout 0 50

@@ -20,6 +20,7 @@ bsource source 0 v = ((time > carrier_on && time < carrier_off) || time > carrie
 rsource source source_50 50
 
 .include benches/pa_pads.inc
+.include benches/pa_logic_held.inc
 
 * Load with 50 ohm
 rload rfout 0 50

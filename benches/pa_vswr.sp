@@ -16,6 +16,7 @@ vsource source 0 sin(0 0.632 {fband})
 rsource source source_50 50
 
 .include benches/pa_pads.inc
+.include benches/pa_logic_held.inc
 
 * Find the load at the carrier, 50 (1 + gamma) / (1 - gamma)
 .param omega={6.2832*fband}

@@ -12,13 +12,15 @@ xg3_p g3 band_buf vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.1
 xg3_n g3 band_buf vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends technique_g3_driver
 
-.subckt eskdualbandpa rfin rfout band en vdd vddpa vss
+.subckt eskdualbandpa rfin rfout band_pa en_pa code0 code1 code2 code3 code4 code5 code6 code7 reg_low vdd vddpa vss
 
-xbuffer rfin band en x g3 g4 en_drv vb3 vb4 vdd vss bias_buffer
+xbuffer rfin band_pa en_pa x g3 g4 en_drv vb3 vb4 vdd vss bias_buffer
 xdriver x en_drv g1_driver vdd vss pa_driver
 xcore drain g1 g3_held vb3 vdd vss pa_core
 xswitch b g4 vb4 vss c2_switch
-xnetwork vddpa drain b rfout vss output_network
+xdac code0 code1 code2 code3 code4 code5 code6 code7 vref vdd vss ramp_dac
+xreg vddpa vddpa_reg vref en_pa reg_low vdd vss supply_reg
+xnetwork vddpa_reg drain b rfout vss output_network
 
 * Estimate the wiring outside the drawn core
 * The floorplan puts pa_driver's last stage against the middle of pa_core's bottom edge, bias_buffer
@@ -33,6 +35,7 @@ cwire_drain drain vss 40f ; drain from the core's edge to the choke and L2
 cwire_b b vss 30f
 cwire_g3 g3 vss 10f
 cwire_g4 g4 vss 15f
+cwire_vref vref vss 20f ; 200 um of metal1 from the DAC beside bias_buffer to the regulator
 
 * Hold M3 from the bench's own band pin through a copy of bias_buffer's g3 path
 vm3_band m3_band 0 {m3_band_level}

@@ -186,7 +186,7 @@ CORE = {"netlist": ROOT / "cells" / "pa_core.spice"}
 
 def cells_text(values, core=None):
     text = ""
-    for cell in ("bias_buffer", "pa_driver", "pa_core", "c2_switch", "output_network"):
+    for cell in ("bias_buffer", "pa_driver", "pa_core", "c2_switch", "output_network", "ramp_dac", "supply_reg"):
         path = (core or CORE["netlist"]) if cell == "pa_core" else ROOT / "cells" / f"{cell}.spice"
         body = path.read_text()
         if cell == "output_network":

@@ -16,7 +16,7 @@ import classe  # noqa: E402
 import pout  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAF_CELLS = ("bias_buffer", "pa_driver", "pa_core", "c2_switch", "output_network")
+LEAF_CELLS = ("bias_buffer", "pa_driver", "pa_core", "c2_switch", "output_network", "ramp_dac", "supply_reg")
 HARMONICS = 12
 LOAD_OHM = 50.0
 RECORD_S = 80e-9

@@ -9,8 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "eskdualbandpa"
 INSTANCE = "xdut"
-BENCH_NETS = {"rfin": "rfin_pad", "rfout": "rfout_pad", "band": "band_pad", "en": "en_pad",
-              "vdd": "vdd_pad", "vddpa": "vddpa_pad", "vss": "vss_pad"}
+BENCH_NETS = {"rfin": "rfin_pad", "rfout": "rfout_pad", "band_pa": "band_pa", "en_pa": "en_pa",
+              "reg_low": "reg_low", "vdd": "vdd_pad", "vddpa": "vddpa_pad", "vss": "vss_pad",
+              **{f"code{bit}": f"code{bit}" for bit in range(8)}}
 LOW_VOLTAGE = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 HIGH_VOLTAGE = ("sky130_fd_pr__nfet_g5v0d10v5",)
 

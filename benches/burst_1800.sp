@@ -1,0 +1,18 @@
+eskdualbandpa burst at 1.8 GHz, ramp_ctrl in d_cosim, level 15, fastest ramp
+
+.param fband=1.8e9
+.param band_level={vdd}
+.include benches/burst_common.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let step = 1/(100*1.8e9)
+echo "burst_1800: 2.3 us record"
+tran $&step 2.3u
+wrdata burst.txt v(rfout) v(xdut.vddpa_reg) v(en_pa) v(vdd_pad) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+.endc
+
+.include benches/stress_probes.inc
+.end

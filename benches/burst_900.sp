@@ -1,0 +1,18 @@
+eskdualbandpa burst at 900 MHz, ramp_ctrl in d_cosim, level 15, fastest ramp
+
+.param fband=900e6
+.param band_level=0
+.include benches/burst_common.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let step = 1/(100*900e6)
+echo "burst_900: 2.3 us record"
+tran $&step 2.3u
+wrdata burst.txt v(rfout) v(xdut.vddpa_reg) v(en_pa) v(vdd_pad) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+.endc
+
+.include benches/stress_probes.inc
+.end
