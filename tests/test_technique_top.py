@@ -20,7 +20,7 @@ def test_core_gate_moves_to_the_bench_driver():
     core = [line for line in text.split("\n") if line.startswith("xcore ")]
     assert core == ["xcore drain g1 g3_held vb3 vdd vss pa_core"]
     assert "xm3_driver m3_band g3_held vdd vss technique_g3_driver" in text
-    assert "xbuffer rfin band en x g3 g4 " in text
+    assert "xbuffer rfin band_pa en_pa x g3 g4 " in text
 
 
 def test_driver_copies_the_g3_path_in_order():
