@@ -2,18 +2,20 @@
 
 .param per={1/fband}
 .param clock=26e6 edge=200p
-.param released=20n tx_rise=50n tx_fall=1250n
+.param released=20n tx_rise=30n tx_fall=1000n
+.param reset_at=1 reset_width=38.5n vdd_from={vdd} vdd_ramp=1n vddpa_level={vdd}
 .include cells/eskdualbandpa.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/ramp_logic.inc
 
-* Hold the supplies
-vvdd vdd 0 {vdd}
-vvddpa vddpa 0 {vdd}
+* Hold the supplies, vdd ramping from vdd_from over vdd_ramp
+vvdd vdd 0 pwl(0 {vdd_from} {vdd_ramp} {vdd})
+vvddpa vddpa 0 {vddpa_level}
 
-* Clock the logic at 26 MHz and release rst_n, with real edges
+* Clock the logic at 26 MHz and release rst_n, with real edges, pulsing it low at reset_at
 vclk clk 0 pulse(0 {vdd} 0 {edge} {edge} {0.5/clock-edge} {1/clock})
-vrst_n rst_n 0 pwl(0 0 {released} 0 {released+edge} {vdd})
+vrst_n rst_n 0 pwl(0 0 {released} 0 {released+edge} {vdd} {reset_at} {vdd} {reset_at+edge} 0
++ {reset_at+reset_width} 0 {reset_at+reset_width+edge} {vdd})
 
 * Ask for one burst at level 15 in the bench's band, with the fastest ramp
 vtx_on tx_on 0 pwl(0 0 {tx_rise} 0 {tx_rise+edge} {vdd} {tx_fall} {vdd} {tx_fall+edge} 0)

@@ -83,14 +83,21 @@ The harmonic rows ask for at most -30 dBc at the second and third harmonic in bo
 
 ### Wiring resistance
 
-The extraction carries capacitance only. `make layout` therefore prints the resistance and current density of every strap of pa_core from its drawn geometry, and stops if any is over the kit's electromigration limit. `make wires` runs pa_900 and pa_1800 at ss_hot with those resistances as ladders over the six columns. At commit 45f0275 it gave these figures:
+The extraction carries capacitance only. `make layout` prints the resistance and current density of every strap of pa_core from its drawn geometry, and stops if any is over the kit's electromigration limit. `make wires` takes the wiring's resistance from Magic's RC extraction of the flattened core instead (`scripts/pa_core_rc.tcl`). It solves each of the stack's nets at DC, with 1 A shared equally by the stack's terminals on the net and the net's port held at 0 V, and reads the mean terminal voltage as the net's effective resistance. g1 reaches gates only, and Magic's extresist leaves such a net out, so g1 keeps the strap report's figure. Each resistance goes in series at its port of the merged extraction, and pa_900 and pa_1800 run at ss_hot with and without them. At commit 1dcbc74 it gave these figures:
 
-| band | Pout without straps | with straps | change | drain efficiency without | with |
+| net | effective resistance |
+|---|---|
+| vss (M1's sources) | 0.124 ohm |
+| drain (M2's drains) | 0.179 ohm |
+| cascode gate (M2's gates) | 1.605 ohm |
+| g1 (strap report) | 0.227 ohm |
+
+| band | Pout without wiring | with wiring | change | drain efficiency without | with |
 |---|---|---|---|---|---|
-| 900 MHz | 14.025 dBm | 13.950 dBm | -0.075 dB | 37.08% | 36.51% |
-| 1.8 GHz | 13.688 dBm | 13.633 dBm | -0.055 dB | 31.38% | 31.16% |
+| 900 MHz | 14.025 dBm | 13.874 dBm | -0.151 dB | 37.08% | 36.67% |
+| 1.8 GHz | 13.688 dBm | 13.490 dBm | -0.198 dB | 31.38% | 30.90% |
 
-Both changes are within the 0.1 dB that the strap design allows. But the harmonic notches took 0.23 dB of Pout at 900 MHz at ss_hot, so with the straps in Pout at 900 MHz is 13.95 dBm, 0.05 dB under the 14 dBm row, which the signoff run judges on the capacitance-only extraction. `signoff/pending` lists it as pout_900_with_straps. Before the notches (commit 3d1c15e) the same run gave 14.184 dBm.
+Both changes are over the 0.1 dB that the wiring is allowed, and `make wires` exits with an error. Most of the cost is the ground path. Of its 0.124 ohm, 0.115 ohm lies in M1's contacted source strips as the kit's device generator draws them, under the metal straps, so wider straps cannot buy it back. The failure note "The wiring run from the RC extraction costs twice the hand ladders" gives the split by net and the attempts, and `signoff/pending` lists the wiring run and Pout at 900 MHz with the wiring, 13.874 dBm against the 14 dBm row.
 
 ### The model at every corner
 
@@ -125,7 +132,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | layout | the Magic script of pa_core |
 | benches | the ngspice decks, the shared fixture, the model's block decks, and the generated stress probes and technique top level |
 | model | the real-number model, its runner and its self-checking testbench |
-| scripts | Pout and switching measurement, the technique figure, the model bench and sweep, sizing and network search, finger merge, the wiring ladder, the area estimate, crossings, plots and datasheet curves |
+| scripts | Pout and switching measurement, the technique figure, the model bench and sweep, sizing and network search, finger merge, the wiring run from the RC extraction, the area estimate, crossings, plots and datasheet curves |
 | signoff | the configurations of the whole circuit and of pa_core, their locked limits, and the open items |
 | crossings | the configuration and decks of the crossings outside CI |
 | tests | pytest tests of the scripts, the cases they read, and the planted faults |

@@ -263,7 +263,7 @@ The extraction carries capacitance only, so the wiring is drawn for negligible r
 
 Each strip of the stack's units carries metal1 over 80% of its length from its own band's end, which keeps the coupling between strips of opposite nets lower than full cover would. The strip's uncovered end of length u reaches its metal through li1 (12.8 ohm/sq, 0.17 um wide) and adds 12.8 u^3 / (3 W^2 0.17) ohm to a strip of width W. For the stack's 5 um strips (u = 1 um) that is 1.0 ohm a strip, and over 168 strips on each of the stack's four sides 0.024 ohm in series with the stack. For M3's 10 um strips it is 0.05 ohm in series with M3's 2.7 ohm.
 
-`make wires` runs pa_900 and pa_1800 at ss_hot with every strap as a resistor ladder over the six columns. At commit 45f0275 Pout moved by -0.075 dB (900 MHz, 13.950 dBm with the straps) and -0.055 dB (1.8 GHz, 13.633 dBm). The 1.8 GHz row stays met with the wiring's resistance in, but the 900 MHz figure is 0.05 dB under 14 dBm, because the harmonic notches took 0.23 dB of the margin (signoff/pending, pout_900_with_straps).
+The strap report works from the drawn metal alone. `make wires` takes the wiring's resistance from Magic's RC extraction of the flattened core, solved at DC for each of the stack's nets (1 A shared by the stack's terminals on the net, the port at 0 V, the mean terminal voltage read as the effective resistance). At commit 1dcbc74 it reads 0.124 ohm for vss, 0.179 ohm for the drain and 1.605 ohm for the cascode gate, and g1 keeps the strap report's 0.227 ohm because extresist leaves a net of gates out. With these in series at the ports, Pout at ss_hot moves by -0.151 dB at 900 MHz (13.874 dBm) and -0.198 dB at 1.8 GHz (13.490 dBm), over the 0.1 dB that the wiring is allowed. 0.115 ohm of the ground path lies in M1's contacted source strips, under the straps (signoff/pending, wiring_run and pout_900_with_wiring).
 
 ### Area
 
@@ -283,8 +283,8 @@ The drawn core covers 44,020 um^2. `python3 scripts/area.py --core-um2 44020` at
 - The release run (`signoff run signoff/eskdualbandpa.toml --release` at commit 48c2a4e) ends "SIGNOFF FAIL eskdualbandpa (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals", because zvs_900 and zvs_1800 stand open.
 - The 1.95 V aim for every 1.8 V pair at ff_cold is missed by 11 to 21 mV (signoff/pending, vpair_margin_ff_cold). The specification's 1.98 V limit is met.
 - The second harmonic at 900 MHz is -15.4 dBc at worst against the row's -30 dBc (signoff/pending, h2_900).
-- With the strap resistances of `make wires` in, Pout at 900 MHz at ss_hot is 13.95 dBm, under the 14 dBm row that the capacitance-only extraction meets at 14.03 dBm (signoff/pending, pout_900_with_straps).
+- With the wiring's resistance from Magic's RC extraction in (`make wires`), Pout at 900 MHz at ss_hot is 13.874 dBm, under the 14 dBm row that the capacitance-only extraction meets at 14.03 dBm, and the wiring costs 0.151 and 0.198 dB against the 0.1 dB allowed (signoff/pending, pout_900_with_wiring and wiring_run).
 - The kit's antenna and density rules are not run on pa_core. The DRC run checks every other rule.
-- Wire resistance is not extracted, because Magic's RC extraction of pa_core is too large to simulate. The strap report and `make wires` stand in for it.
+- Wire resistance is not in the signoff runs, because Magic's RC extraction of pa_core is too large to simulate. `make wires` lumps its DC solve per net into the whole circuit instead.
 - Only pa_core is drawn. The other blocks are judged as schematics with estimated wire loads, and their area is an estimate.
 - The crossings of process, passives, supply and temperature run outside CI (`make crossings`, doc/crossings.md), and were not rerun on the network with the harmonic notches. At the two crossings with hot transistors and low MIM the shunt ratio is about 1.84, inside the row's limit but closer than 0.05 to it.
