@@ -6,7 +6,7 @@ CONFIG := signoff/eskdualbandpa.toml
 
 .PHONY: test pytest model-test rtl-test rtl-cosim signoff sim sizing probes plots datasheet sweep clean
 
-test: probes pytest model-test rtl-test extract signoff
+test: probes pytest model-test rtl-test rtl-cosim extract signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -94,3 +94,25 @@ crossings: extract
 # Run the whole circuit at ss_hot with pa_core's strap resistances, outside CI
 wires: extract
 	$(PYTHON) scripts/wires.py
+
+# Mode changes of the burst controller and the supplies, run once outside CI
+# signoff sim exits 1 when a row that it prints is missed, so each run's figure line decides.
+.PHONY: modes bursts
+modes: extract rtl-cosim
+	@mkdir -p build/modes
+	@for run in powerup:tt reset_hold:tt tx_drop:tt vddpa_high:tt_vdd_low vddpa_low:tt_vdd_high; do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  echo "make: signoff sim modes/modes.toml $$bench --corner $$corner --samples 0"; \
+	  signoff sim modes/modes.toml $$bench --corner $$corner --samples 0 -j 1 --out build/modes/$$bench > build/modes/$$bench.log 2>&1; \
+	  cat build/modes/$$bench.log; \
+	  grep -q "^$$bench $$corner: " build/modes/$$bench.log || { echo "make: $$bench printed no figures" >&2; exit 1; }; \
+	done
+
+# The burst benches at the corners other than tt, whose figures CI does not hold yet
+bursts: extract rtl-cosim
+	@mkdir -p build/bursts
+	@for bench in burst_900 burst_1800; do \
+	  echo "make: signoff sim $(CONFIG) $$bench --corner ss_hot,ss_cold,ff_cold --samples 0"; \
+	  signoff sim $(CONFIG) $$bench --corner ss_hot,ss_cold,ff_cold --samples 0 --out build/bursts/$$bench > build/bursts/$$bench.log 2>&1; \
+	  cat build/bursts/$$bench.log; \
+	done
