@@ -5,14 +5,15 @@
 .param code=255
 rlogic_band band band_pa 500
 rlogic_en en en_pa 500
-bcode0 code0_held 0 v = {floor(code/1)-2*floor(code/2)}*v(vdd)
-bcode1 code1_held 0 v = {floor(code/2)-2*floor(code/4)}*v(vdd)
-bcode2 code2_held 0 v = {floor(code/4)-2*floor(code/8)}*v(vdd)
-bcode3 code3_held 0 v = {floor(code/8)-2*floor(code/16)}*v(vdd)
-bcode4 code4_held 0 v = {floor(code/16)-2*floor(code/32)}*v(vdd)
-bcode5 code5_held 0 v = {floor(code/32)-2*floor(code/64)}*v(vdd)
-bcode6 code6_held 0 v = {floor(code/64)-2*floor(code/128)}*v(vdd)
-bcode7 code7_held 0 v = {floor(code/128)-2*floor(code/256)}*v(vdd)
+* Keep each bit in parentheses: ngspice pastes a brace into a B source's expression as text.
+bcode0 code0_held 0 v = ({floor(code/1)-2*floor(code/2)})*v(vdd)
+bcode1 code1_held 0 v = ({floor(code/2)-2*floor(code/4)})*v(vdd)
+bcode2 code2_held 0 v = ({floor(code/4)-2*floor(code/8)})*v(vdd)
+bcode3 code3_held 0 v = ({floor(code/8)-2*floor(code/16)})*v(vdd)
+bcode4 code4_held 0 v = ({floor(code/16)-2*floor(code/32)})*v(vdd)
+bcode5 code5_held 0 v = ({floor(code/32)-2*floor(code/64)})*v(vdd)
+bcode6 code6_held 0 v = ({floor(code/64)-2*floor(code/128)})*v(vdd)
+bcode7 code7_held 0 v = ({floor(code/128)-2*floor(code/256)})*v(vdd)
 rlogic_code0 code0_held code0 500
 rlogic_code1 code1_held code1 500
 rlogic_code2 code2_held code2 500

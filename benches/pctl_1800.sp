@@ -14,8 +14,8 @@ foreach level 15 10 5 0
   alterparam level=$level
   reset
   tran $&step 200n
-  meas tran vddpa_reg_l${level}_v avg v(xdut.vddpa_reg) from=180n to=200n
-  wrdata waves_l$level.txt v(rfout)
+  meas tran vddpa_reg_l{$level}_v avg v(xdut.vddpa_reg) from=180n to=200n
+  wrdata waves_l{$level}.txt v(rfout)
 end
 .endc
 .end

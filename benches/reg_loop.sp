@@ -1,190 +1,166 @@
-supply_reg loop gain at levels 0 and 14, and a code step with a stand-in stage
+supply_reg loop gain at levels 0 and 14, and code steps with the stage switching
 
 .param fband=900e6
-.param code=8 code_from=0 code_to=8 tstep=1u
-.param rbond={6.2832*fband*1e-9/30}
-.include cells/supply_reg.spice
-.include cells/bias_buffer.spice
-.include cells/pa_driver.spice
-.include cells/pa_core.spice
-.include cells/c2_switch.spice
-.include cells/output_network.spice
-
-* Place the regulator between the vddpa pad and the choke
-* The top level does not hold supply_reg yet, so this copy of it stands in.
-.subckt pa_with_reg rfin rfout band en vdd vddpa vss vref en_pa reg_low
-xreg vddpa vddpa_reg vref en_pa reg_low vdd vss supply_reg
-xbuffer rfin band en x g3 g4 en_drv vb3 vb4 vdd vss bias_buffer
-xdriver x en_drv g1_driver vdd vss pa_driver
-xcore drain g1 g3 vb3 vdd vss pa_core
-xswitch b g4 vb4 vss c2_switch
-xnetwork vddpa_reg drain b rfout vss output_network
-rwire_g1 g1_driver g1 0.2
-cwire_g1 g1_driver vss 150f
-cwire_x x vss 10f
-cwire_en_drv en_drv vss 10f
-cwire_vb3 vb3 vss 35f
-cwire_vb4 vb4 vss 45f
-cwire_drain drain vss 40f
-cwire_b b vss 30f
-cwire_g3 g3 vss 10f
-cwire_g4 g4 vss 15f
-.ends pa_with_reg
-
-* Stand in for the switching stage
-* The stage draws V / 35 ohm through the choke, with a carrier-rate swing of the same size.
-.subckt stage_standin vddpa_reg vss
-lchoke vddpa_reg choke 13.79n
-rchoke choke drain 0.5
-cdrain drain vss 12p
-bstage drain vss i = v(drain, vss)/35*(1 + sin(6.2832*900e6*time))
-.ends stage_standin
+.param per={1/fband}
+.param carrier=0
+.param code_from=180 code_to=203 tstep=200n edge=200p rstep=1e9
+.include cells/eskdualbandpa.spice
 
 * Hold the supplies
 vvdd vdd 0 {vdd}
 vvddpa vddpa 0 {vdd}
 
-* Bond the supplies with the whole circuit's wires
-lbond_vdd1 vdd bond_vdd1 1n
-rbond_vdd1 bond_vdd1 vdd_pad {rbond}
-lbond_vdd2 vdd bond_vdd2 1n
-rbond_vdd2 bond_vdd2 vdd_pad {rbond}
-lbond_vddpa1 vddpa bond_vddpa1 1n
-rbond_vddpa1 bond_vddpa1 vddpa_pad {rbond}
-lbond_vddpa2 vddpa bond_vddpa2 1n
-rbond_vddpa2 bond_vddpa2 vddpa_pad {rbond}
-lbond_vss1 vss_pad bond_vss1 1n
-rbond_vss1 bond_vss1 0 {rbond}
-lbond_vss2 vss_pad bond_vss2 1n
-rbond_vss2 bond_vss2 0 {rbond}
-lbond_vss3 vss_pad bond_vss3 1n
-rbond_vss3 bond_vss3 0 {rbond}
-lbond_vss4 vss_pad bond_vss4 1n
-rbond_vss4 bond_vss4 0 {rbond}
-lbond_vss5 vss_pad bond_vss5 1n
-rbond_vss5 bond_vss5 0 {rbond}
-lbond_vss6 vss_pad bond_vss6 1n
-rbond_vss6 bond_vss6 0 {rbond}
-
-* Drive the reference as the ladder DAC does
-vdac dac 0 dc {vdd*code/256} pwl(0 {vdd*code_from/256} {tstep} {vdd*code_from/256} {tstep+1n} {vdd*code_to/256})
-rdac dac vref 5k
-vdac_step dac_step 0 pwl(0 {vdd*code_from/256} {tstep} {vdd*code_from/256} {tstep+1n} {vdd*code_to/256})
-rdac_step dac_step vref_step 5k
-
-* Enable both with no carrier into the whole circuit
-ven en 0 {vdd}
-ven_pa en_pa 0 {vdd}
-rsource 0 rfin_pad 50
-rload rfout 0 50
+* Hold band low and en high
 vband band 0 0
-xdut rfin_pad rfout band en vdd_pad vddpa_pad vss_pad vref en_pa reg_low pa_with_reg
+ven en 0 {vdd}
 
-* Step the code on a second regulator with the stand-in stage
-xstep vddpa_pad vddpa_step vref_step en_pa reg_low_step vdd_pad vss_pad supply_reg
-xstandin vddpa_step vss_pad stage_standin
+* Drive 0 dBm from 50 ohm, or nothing for the AC cases
+bsource source 0 v = {carrier}*0.632*sin(6.2832*fband*time)
+rsource source source_50 50
 
+.include benches/pa_pads.inc
+.include benches/pa_logic_held.inc
+.param code=8
+
+* Load with 50 ohm
+rload rfout 0 50
+
+* Step the code through a copy of the logic's drive
+* The copy is disconnected for the AC cases and takes over from the held drive for the steps.
+* Each bit's expression is wrapped in parentheses, since a brace in a B source is pasted in as text.
+.param from0={floor(code_from/1)-2*floor(code_from/2)} to0={floor(code_to/1)-2*floor(code_to/2)}
+.param from1={floor(code_from/2)-2*floor(code_from/4)} to1={floor(code_to/2)-2*floor(code_to/4)}
+.param from2={floor(code_from/4)-2*floor(code_from/8)} to2={floor(code_to/4)-2*floor(code_to/8)}
+.param from3={floor(code_from/8)-2*floor(code_from/16)} to3={floor(code_to/8)-2*floor(code_to/16)}
+.param from4={floor(code_from/16)-2*floor(code_from/32)} to4={floor(code_to/16)-2*floor(code_to/32)}
+.param from5={floor(code_from/32)-2*floor(code_from/64)} to5={floor(code_to/32)-2*floor(code_to/64)}
+.param from6={floor(code_from/64)-2*floor(code_from/128)} to6={floor(code_to/64)-2*floor(code_to/128)}
+.param from7={floor(code_from/128)-2*floor(code_from/256)} to7={floor(code_to/128)-2*floor(code_to/256)}
+bstep0 step0 0 v = v(vdd)*(({from0}) + (({to0}) - ({from0}))*min(1, max(0, (time - {tstep})/{edge})))
+bstep1 step1 0 v = v(vdd)*(({from1}) + (({to1}) - ({from1}))*min(1, max(0, (time - {tstep})/{edge})))
+bstep2 step2 0 v = v(vdd)*(({from2}) + (({to2}) - ({from2}))*min(1, max(0, (time - {tstep})/{edge})))
+bstep3 step3 0 v = v(vdd)*(({from3}) + (({to3}) - ({from3}))*min(1, max(0, (time - {tstep})/{edge})))
+bstep4 step4 0 v = v(vdd)*(({from4}) + (({to4}) - ({from4}))*min(1, max(0, (time - {tstep})/{edge})))
+bstep5 step5 0 v = v(vdd)*(({from5}) + (({to5}) - ({from5}))*min(1, max(0, (time - {tstep})/{edge})))
+bstep6 step6 0 v = v(vdd)*(({from6}) + (({to6}) - ({from6}))*min(1, max(0, (time - {tstep})/{edge})))
+bstep7 step7 0 v = v(vdd)*(({from7}) + (({to7}) - ({from7}))*min(1, max(0, (time - {tstep})/{edge})))
+rstep_code0 step0 code0 {rstep}
+rstep_code1 step1 code1 {rstep}
+rstep_code2 step2 code2 {rstep}
+rstep_code3 step3 code3 {rstep}
+rstep_code4 step4 code4 {rstep}
+rstep_code5 step5 code5 {rstep}
+rstep_code6 step6 code6 {rstep}
+rstep_code7 step7 code7 {rstep}
+
+.save v(xdut.vddpa_reg) v(xdut.xreg.sense) v(xdut.xreg.gate)
 .options method=gear reltol=1e-3
 
 .control
 set num_threads=1
 
-* Break the loop at vfb and inject there
-echo "reg_loop: loop gain at level 0, no carrier"
-op
-let vout_0_v = v(xdut.vddpa_reg)
-let vref_0_v = v(vref)
-print vout_0_v vref_0_v
-alter @v.xdut.xreg.vfb[acmag] = 1
-ac dec 40 1e3 1e9
-let loop = -v(xdut.vddpa_reg)/v(xdut.xreg.sense)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac ugf_level0_hz when loop_db=0
-meas ac phase_at_ugf find loop_deg at=ugf_level0_hz
-let pm_level0_deg = 180 + phase_at_ugf
-print pm_level0_deg
-set pm_level0 = $&pm_level0_deg
-
-* Cross-check from the closed loop's response to the reference
-alter @v.xdut.xreg.vfb[acmag] = 0
-alter @vdac[acmag] = 1
-ac dec 40 1e3 1e9
-let closed = v(xdut.vddpa_reg)/v(vref)
-let loop_closed = closed/(1 - closed)
-let loop_closed_db = db(loop_closed)
-let loop_closed_deg = 180/pi*cph(loop_closed)
-meas ac ugf_closed_hz when loop_closed_db=0
-meas ac phase_closed find loop_closed_deg at=ugf_closed_hz
-let pm_closed_level0_deg = 180 + phase_closed
-print pm_closed_level0_deg
-alter @vdac[acmag] = 0
-
-alterparam code=203
-reset
-
-* Break the loop at vfb and inject there
-echo "reg_loop: loop gain at level 14, no carrier"
-op
-let vout_14_v = v(xdut.vddpa_reg)
-let vref_14_v = v(vref)
-print vout_14_v vref_14_v
-alter @v.xdut.xreg.vfb[acmag] = 1
-ac dec 40 1e3 1e9
-let loop = -v(xdut.vddpa_reg)/v(xdut.xreg.sense)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac ugf_level14_hz when loop_db=0
-meas ac phase_at_ugf find loop_deg at=ugf_level14_hz
-let pm_level14_deg = 180 + phase_at_ugf
-print pm_level14_deg
-set pm_level14 = $&pm_level14_deg
-
-* Cross-check from the closed loop's response to the reference
-alter @v.xdut.xreg.vfb[acmag] = 0
-alter @vdac[acmag] = 1
-ac dec 40 1e3 1e9
-let closed = v(xdut.vddpa_reg)/v(vref)
-let loop_closed = closed/(1 - closed)
-let loop_closed_db = db(loop_closed)
-let loop_closed_deg = 180/pi*cph(loop_closed)
-meas ac ugf_closed_hz when loop_closed_db=0
-meas ac phase_closed find loop_closed_deg at=ugf_closed_hz
-let pm_closed_level14_deg = 180 + phase_closed
-print pm_closed_level14_deg
-alter @vdac[acmag] = 0
+* Break the loop at vfb and inject there, at level 0 and level 14 with no carrier
+foreach level 0 14
+  if $level eq 0
+    alterparam code=8
+  else
+    alterparam code=203
+  end
+  reset
+  echo "reg_loop: loop gain at level $level, no carrier"
+  op
+  let vout_v = v(xdut.vddpa_reg)
+  let gate_v = v(xdut.xreg.gate)
+  print vout_v gate_v
+  alter @v.xdut.xreg.vfb[acmag] = 1
+  ac dec 40 1e3 1e9
+  let loop = -v(xdut.vddpa_reg)/v(xdut.xreg.sense)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  let dc_gain_db = loop_db[0]
+  meas ac ugf_hz when loop_db=0
+  meas ac phase_at_ugf find loop_deg at=ugf_hz
+  let pm_deg = 180 + phase_at_ugf
+  if $level eq 0
+    let ugf_level0_hz = ugf_hz
+    let pm_level0_deg = pm_deg
+    print dc_gain_db ugf_level0_hz pm_level0_deg
+    set pm_low = "$&pm_deg"
+  else
+    let ugf_level14_hz = ugf_hz
+    let pm_level14_deg = pm_deg
+    print dc_gain_db ugf_level14_hz pm_level14_deg
+    set pm_high = "$&pm_deg"
+  end
+end
 
 * Take the worse case
-let pm_low = $pm_level0
-let pm_high = $pm_level14
+let pm_low = $pm_low
+let pm_high = $pm_high
 let phase_margin_deg = (pm_low + pm_high - abs(pm_low - pm_high))/2
 print phase_margin_deg
 
-* Step the code while the stand-in stage switches
-* The overshoot is read above the carrier's ripple at the end of the record.
-echo "reg_loop: code step from 161 to 203 with the stand-in stage"
-alterparam code_from=161
-alterparam code_to=203
-reset
-tran 50p 4u 0.5u
-meas tran settled_v max v(vddpa_step) from=3.7u to=4u
-meas tran peak_v max v(vddpa_step) from=1u to=4u
-let overshoot_level14_mv = 1000*(peak_v - settled_v)
-print overshoot_level14_mv
-set overshoot_level14 = $&overshoot_level14_mv
+* Step the code while the stage switches
+* Each figure is read on vddpa_reg averaged over whole carrier cycles, so the ripple does not count.
+alterparam carrier=1
+alterparam rstep=500
+foreach level 14 0
+  if $level eq 14
+    alterparam code_from=180
+    alterparam code_to=203
+  else
+    alterparam code_from=6
+    alterparam code_to=8
+  end
+  reset
+  alter rlogic_code0 = 1e9
+  alter rlogic_code1 = 1e9
+  alter rlogic_code2 = 1e9
+  alter rlogic_code3 = 1e9
+  alter rlogic_code4 = 1e9
+  alter rlogic_code5 = 1e9
+  alter rlogic_code6 = 1e9
+  alter rlogic_code7 = 1e9
+  echo "reg_loop: code step at level $level with the stage switching"
+  tran 20p 400n
+  let period = 1/900e6
+  let first = 200e-9
+  let last = 400e-9
+  meas tran before_v avg v(xdut.vddpa_reg) from=180n to=200n
+  meas tran final_v avg v(xdut.vddpa_reg) from=380n to=400n
+  let band = 0.005*final_v
+  let peak_v = before_v
+  let settled_s = 0
+  let k = 0
+  let cycles = floor((last - first)/period)
+  while k lt cycles
+    let start = first + k*period
+    let stop = start + period
+    meas tran cycle_v avg v(xdut.vddpa_reg) from=$&start to=$&stop
+    if cycle_v gt peak_v
+      let peak_v = cycle_v
+    end
+    if abs(cycle_v - final_v) gt band
+      let settled_s = stop - first
+    end
+    let k = k + 1
+  end
+  let overshoot = 1000*(peak_v - final_v)
+  if $level eq 14
+    let overshoot_level14_mv = overshoot
+    let settle_level14_ns = 1e9*settled_s
+    print before_v final_v overshoot_level14_mv settle_level14_ns
+    set step_high = "$&overshoot"
+  else
+    let overshoot_level0_mv = overshoot
+    print before_v final_v overshoot_level0_mv
+    set step_low = "$&overshoot"
+  end
+end
 
-echo "reg_loop: code step from 0 to 8 with the stand-in stage"
-alterparam code_from=0
-alterparam code_to=8
-reset
-tran 50p 4u 0.5u
-meas tran settled_v max v(vddpa_step) from=3.7u to=4u
-meas tran peak_v max v(vddpa_step) from=1u to=4u
-let overshoot_level0_mv = 1000*(peak_v - settled_v)
-print overshoot_level0_mv
-set overshoot_level0 = $&overshoot_level0_mv
-let step_high = $overshoot_level14
-let step_low = $overshoot_level0
+* Take the worse step
+let step_high = $step_high
+let step_low = $step_low
 let overshoot_mv = (step_high + step_low + abs(step_high - step_low))/2
 print overshoot_mv
 .endc

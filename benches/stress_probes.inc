@@ -20,6 +20,7 @@
 .save v(xdut.g3)
 .save v(xdut.g4)
 .save v(xdut.vddpa_reg)
+.save v(xdut.vref)
 .save v(xdut.x)
 .save v(xdut.xbuffer.band_b)
 .save v(xdut.xbuffer.band_buf)
@@ -62,8 +63,20 @@
 .save v(xdut.xdriver.n3)
 .save v(xdut.xdriver.stack)
 .save v(xdut.xreg.bias_top)
+.save v(xdut.xreg.boost_dn)
+.save v(xdut.xreg.boost_up)
+.save v(xdut.xreg.det_div)
+.save v(xdut.xreg.det_foot)
+.save v(xdut.xreg.det_high)
+.save v(xdut.xreg.det_mir)
+.save v(xdut.xreg.det_out)
+.save v(xdut.xreg.det_tail)
+.save v(xdut.xreg.dn_q)
 .save v(xdut.xreg.drain_fb)
 .save v(xdut.xreg.drain_ref)
+.save v(xdut.xreg.drop)
+.save v(xdut.xreg.drop_b)
+.save v(xdut.xreg.drop_mid)
 .save v(xdut.xreg.en_b)
 .save v(xdut.xreg.gate)
 .save v(xdut.xreg.hold)
@@ -71,9 +84,12 @@
 .save v(xdut.xreg.low_load)
 .save v(xdut.xreg.low_sense)
 .save v(xdut.xreg.nb)
+.save v(xdut.xreg.nboost)
 .save v(xdut.xreg.pt)
 .save v(xdut.xreg.sink_ref)
 .save v(xdut.xreg.up)
+.save v(xdut.xreg.up_foot)
+.save v(xdut.xreg.up_q)
 .save v(xdut.xswitch.gate4)
 .save v(xdut.xswitch.n4)
 
@@ -209,6 +225,18 @@ if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
 let probe = vecmax(abs({$run}.v(en_pa)-{$run}.v(xdut.xreg.bias_top)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(en_pa)-{$run}.v(xdut.xreg.det_foot)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(en_pa)-{$run}.v(xdut.xreg.drop_b)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(en_pa)-{$run}.v(xdut.xreg.drop_mid)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
@@ -396,6 +424,18 @@ let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xdriver.stack)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xreg.det_high)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xreg.drop)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xreg.drop_b)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
 let probe = vecmax(abs({$run}.v(vdd_pad)-{$run}.v(xdut.xreg.en_b)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
@@ -437,6 +477,10 @@ if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
 let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.vddpa_reg)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.vref)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
@@ -592,11 +636,59 @@ let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.bias_top)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.boost_dn)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.boost_up)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.det_div)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.det_foot)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.det_high)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.det_mir)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.det_out)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.det_tail)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.dn_q)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
 let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.drain_fb)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
 let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.drain_ref)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.drop)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.drop_b)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.drop_mid)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
@@ -628,6 +720,10 @@ let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.nb)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.nboost)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
 let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.pt)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
@@ -637,6 +733,14 @@ if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
 let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.up)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.up_foot)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.up_q)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
@@ -681,6 +785,14 @@ if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
 let probe = vecmax(abs({$run}.v(xdut.vddpa_reg)-{$run}.v(xdut.xreg.sink_ref)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.vref)-{$run}.v(xdut.xreg.det_out)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.vref)-{$run}.v(xdut.xreg.det_tail)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
@@ -808,7 +920,83 @@ let probe = vecmax(abs({$run}.v(xdut.xreg.bias_top)-{$run}.v(xdut.xreg.nb)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
+let probe = vecmax(abs({$run}.v(xdut.xreg.boost_dn)-{$run}.v(xdut.xreg.dn_q)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.boost_dn)-{$run}.v(xdut.xreg.gate)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.boost_dn)-{$run}.v(xdut.xreg.nboost)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.boost_up)-{$run}.v(xdut.xreg.nboost)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.boost_up)-{$run}.v(xdut.xreg.up)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.boost_up)-{$run}.v(xdut.xreg.up_foot)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.boost_up)-{$run}.v(xdut.xreg.up_q)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.det_div)-{$run}.v(xdut.xreg.det_mir)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.det_div)-{$run}.v(xdut.xreg.det_tail)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.det_high)-{$run}.v(xdut.xreg.drop_b)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.det_high)-{$run}.v(xdut.xreg.drop_mid)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.det_high)-{$run}.v(xdut.xreg.nb)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.det_mir)-{$run}.v(xdut.xreg.det_tail)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.det_out)-{$run}.v(xdut.xreg.det_tail)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.det_tail)-{$run}.v(xdut.xreg.nb)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.dn_q)-{$run}.v(xdut.xreg.drain_ref)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.dn_q)-{$run}.v(xdut.xreg.en_b)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.dn_q)-{$run}.v(xdut.xreg.gate)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
 let probe = vecmax(abs({$run}.v(xdut.xreg.drain_fb)-{$run}.v(xdut.xreg.gate)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.drain_fb)-{$run}.v(xdut.xreg.up_q)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
@@ -816,7 +1004,31 @@ let probe = vecmax(abs({$run}.v(xdut.xreg.drain_ref)-{$run}.v(xdut.xreg.up)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
+let probe = vecmax(abs({$run}.v(xdut.xreg.drain_ref)-{$run}.v(xdut.xreg.up_foot)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.drop)-{$run}.v(xdut.xreg.drop_b)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.drop)-{$run}.v(xdut.xreg.gate)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.drop_b)-{$run}.v(xdut.xreg.drop_mid)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.drop_b)-{$run}.v(xdut.xreg.up_foot)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
 let probe = vecmax(abs({$run}.v(xdut.xreg.en_b)-{$run}.v(xdut.xreg.nb)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.en_b)-{$run}.v(xdut.xreg.up_q)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
@@ -829,6 +1041,18 @@ if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
 let probe = vecmax(abs({$run}.v(xdut.xreg.nb)-{$run}.v(xdut.xreg.pt)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.nboost)-{$run}.v(xdut.xreg.up_foot)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.up)-{$run}.v(xdut.xreg.up_foot)))
+if probe > vpair_lv_max_v
+let vpair_lv_max_v = probe
+end
+let probe = vecmax(abs({$run}.v(xdut.xreg.up)-{$run}.v(xdut.xreg.up_q)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
