@@ -116,3 +116,8 @@ bursts: extract rtl-cosim
 	  signoff sim $(CONFIG) $$bench --corner ss_hot,ss_cold,ff_cold --samples 0 --out build/bursts/$$bench > build/bursts/$$bench.log 2>&1; \
 	  cat build/bursts/$$bench.log; \
 	done
+
+# Pout against the code at tt, and the level table calibrated from it, outside CI
+.PHONY: levels
+levels: extract
+	$(PYTHON) scripts/level_char.py

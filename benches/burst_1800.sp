@@ -5,9 +5,10 @@ eskdualbandpa burst at 1.8 GHz, ramp_ctrl in d_cosim, level 15, fastest ramp
 .include benches/burst_common.inc
 
 * Loosen the tolerance for the long record
-* With the step limit at a 40th of a period, reltol 2e-3 moved the stress figures by under 2 mV on a
-* 400 ns run at 900 MHz and tt, against a 100th and 1e-3, and cut its time by 30%.
-.options reltol=2e-3
+* Against a step limit of a 100th of a period and reltol 1e-3, a 40th with reltol 2e-3 moved the stress
+* figures by under 2 mV on a 400 ns run at 900 MHz and tt and cut its time by 30%, and reltol 3e-3
+* with trtol 10 moved them by under 2 mV more on a 400 ns run at 1.8 GHz and cut 15% more.
+.options reltol=3e-3 trtol=10
 
 .control
 set num_threads=1

@@ -76,7 +76,6 @@
 .save v(xdut.xreg.drain_ref)
 .save v(xdut.xreg.drop)
 .save v(xdut.xreg.drop_b)
-.save v(xdut.xreg.drop_mid)
 .save v(xdut.xreg.en_b)
 .save v(xdut.xreg.gate)
 .save v(xdut.xreg.hold)
@@ -229,14 +228,6 @@ if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
 let probe = vecmax(abs({$run}.v(en_pa)-{$run}.v(xdut.xreg.det_foot)))
-if probe > vpair_lv_max_v
-let vpair_lv_max_v = probe
-end
-let probe = vecmax(abs({$run}.v(en_pa)-{$run}.v(xdut.xreg.drop_b)))
-if probe > vpair_lv_max_v
-let vpair_lv_max_v = probe
-end
-let probe = vecmax(abs({$run}.v(en_pa)-{$run}.v(xdut.xreg.drop_mid)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
@@ -688,10 +679,6 @@ let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.drop_b)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.drop_mid)))
-if probe > vpair_lv_max_v
-let vpair_lv_max_v = probe
-end
 let probe = vecmax(abs({$run}.v(vss_pad)-{$run}.v(xdut.xreg.en_b)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
@@ -960,7 +947,7 @@ let probe = vecmax(abs({$run}.v(xdut.xreg.det_high)-{$run}.v(xdut.xreg.drop_b)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
-let probe = vecmax(abs({$run}.v(xdut.xreg.det_high)-{$run}.v(xdut.xreg.drop_mid)))
+let probe = vecmax(abs({$run}.v(xdut.xreg.det_high)-{$run}.v(xdut.xreg.en_b)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
@@ -1013,10 +1000,6 @@ if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end
 let probe = vecmax(abs({$run}.v(xdut.xreg.drop)-{$run}.v(xdut.xreg.gate)))
-if probe > vpair_lv_max_v
-let vpair_lv_max_v = probe
-end
-let probe = vecmax(abs({$run}.v(xdut.xreg.drop_b)-{$run}.v(xdut.xreg.drop_mid)))
 if probe > vpair_lv_max_v
 let vpair_lv_max_v = probe
 end

@@ -66,16 +66,16 @@ xout_n gate drain_fb vss vss sky130_fd_pr__nfet_01v8 l=1 w=200 nf=40 ad=29 as=30
 xup_en up_foot drop_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; opens the up path in dropout, 2 mV at 170 uA
 
 * Boost the slew on a large error
-* Each side's current is compared with 0.6 of its rest value. A side that falls below it, on an
-* error of about 90 mV or more at vddpa_reg, switches a 1.5 mA pull onto the gate.
+* Each side's current is compared with 0.75 of its rest value. A side that falls below it, on an
+* error of about 55 mV or more at vddpa_reg, switches a 1.5 mA pull onto the gate.
 xboost_src nboost pt vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA
 xboost_d nboost nboost vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit of both boost sources
-xcmp_up_src up_q pt vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 6 uA with its drain low, 0.6 of a side at rest
+xcmp_up_src up_q pt vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 7.5 uA with its drain low, 0.75 of a side at rest
 xcmp_up_n up_q drain_fb vss vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; copies the feedback side 1:1
 xcmp_up_off up_q en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; holds the boost off while disabled
 xbu_sw up up_q boost_up vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 150 uA at full gate drive
 xbu_src boost_up nboost up_foot vss sky130_fd_pr__nfet_01v8 l=1 w=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; 150 uA, times 10 in xout_p
-xcmp_dn_src dn_q pt vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 6 uA with its drain low, 0.6 of a side at rest
+xcmp_dn_src dn_q pt vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 7.5 uA with its drain low, 0.75 of a side at rest
 xcmp_dn_n dn_q drain_ref vss vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; copies the reference side 1:1
 xcmp_dn_off dn_q en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; holds the boost off while disabled
 xbd_sw gate dn_q boost_dn vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 1.5 mA at full gate drive
@@ -95,10 +95,11 @@ xdet_pm det_out det_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1
 * det_out falls only to the tail's 1 V, so a common-source stage makes the logic level.
 xdet_cs det_high det_out vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; on with det_out at the tail
 xdet_ld det_high nb vss vss sky130_fd_pr__nfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA
-xdrop_p1 drop_b det_high vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand with en_pa
-xdrop_p2 drop_b en_pa vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand with en_pa
-xdrop_n1 drop_b det_high drop_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand with en_pa
-xdrop_n2 drop_mid en_pa vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand with en_pa
+xdet_off det_high en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds det_high low while disabled, where it would float up on drop_b's edge
+* det_high is held low while en_pa is low, so one inverter gives the AND with en_pa. A NAND's
+* stack node floated below vss on en_pa's falling edge and put 1.98 V across its upper device.
+xdrop_p1 drop_b det_high vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverts det_high
+xdrop_n1 drop_b det_high vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches the pfet
 xdrop_inv_p drop drop_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the pull-down
 xdrop_inv_n drop drop_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half the pfet
 xdrop_pull gate drop vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; gate to vss within about 5 ns

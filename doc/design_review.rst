@@ -5,7 +5,7 @@ The amplifier is a dual-band Class-E driver amplifier on SKY130 for 900 MHz and 
 
 Rows 1 to 11 are the faults found in the plan before the first circuit, and row B1 is the case on ending a transmission, found in a second reading of the plan. Rows 12 to 20 come from the review of the first cut, and rows 21 to 33 from the review of the landed design with its drawn core, model and datasheet. The state of rows 1 to 11 and B1 was written for the first cut, and that of rows 12 to 20 for the first drawn core, and each keeps the figures of its time. Figures marked "signoff run" come from ``signoff run signoff/eskdualbandpa.toml`` with pa_core from its extraction at the four corners, and figures marked "classe.py" come from ``make sizing``. In rows 21 to 33 every run is at commit 3d1c15e, where pa_core is the redrawn core.
 
-Rows 25, 26 and 34 come from the same review and from the reading of the plan for harmonic filtering, and their state was written after the network with the harmonic notches landed. Rows 35 to 38 belong to the power-control work after it.
+Rows 25, 26 and 34 come from the same review and from the reading of the plan for harmonic filtering, and their state was written after the network with the harmonic notches landed. Rows 35 to 45 come from the readings of the power-control plan and of the redrawn core, and their state was written for the first cut of supply_reg, ramp_dac and ramp_ctrl at tt. Figures marked "signoff sim" come from ``signoff sim signoff/eskdualbandpa.toml BENCH --corner CORNER --samples 0`` on the working tree that became the commit named in the row.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,69 @@ Rows 25, 26 and 34 come from the same review and from the reading of the plan fo
      - A parallel tank at 1.8 GHz in series with the port, shorted by a switch in an isolated p-well in the high band, with the filter's loss at 900 MHz budgeted at 0.23 dB.
      - pa_900 at ss_hot
      - Open for the low band's second harmonic. The series tank cost 1.35 dB at 900 MHz at tt with the switch's well junctions left out, and ngspice did not run it with them. Notches through M4's off state were corner-sensitive or cost 0.76 dB and more (whole-circuit runs on copies of the cells at commit 96ccb03). A search of a linear model outside the project, over the cap corners, put -26 dBc at every corner at 0.9 dB (failure note "The low band's second harmonic costs more Pout at 900 MHz than the stage has"). The landed filter has no series switch and no notch at 1.8 GHz. It costs 0.23 dB at 900 MHz at ss_hot, where pout_900 is 14.03 dBm (``signoff run`` at commit 45f0275).
+   * - 35
+     - Each g1 edge puts about 2.2 pC on the drain, so the floor at code 0 was estimated at only 22 and 18 dB below level 15.
+     - risks the range row at the corners
+     - Measure the floor first, and reduce the drive at the lowest levels where it binds.
+     - pctl_900 and pctl_1800 at level 0
+     - STATE35
+   * - 36
+     - The regulator's no-load case measures nothing, because the code is 0 whenever en_pa is low. The lightest real load is en_pa high at level 14 with no carrier.
+     - risks reg_loop_stability
+     - reg_loop's AC cases are level 0 and level 14 with en_pa high and no carrier.
+     - reg_loop at every corner
+     - STATE36
+   * - 37
+     - en_pa can rise with vddpa_reg near 1.7 V: at power-up the error amplifier has no supply, and after a one-cycle reset in a level-15 hold the pass gate takes about 80 ns to slew.
+     - risks the stress rows, and the burst starts with no ramp
+     - en_pa waits for reg_low (vddpa_reg under 0.1 V), and a pfet holds the pass gate at vddpa while vdd or en_pa is low.
+     - burst_900 and burst_1800 (en_on_supply_v), the power-up and reset runs of ``make modes``
+     - STATE37
+   * - 38
+     - A burst at 1.8 GHz with a band wait runs 15 to 24 minutes, and 16 burst runs would push CI to 30 to 38 minutes.
+     - risks the 30-minute CI aim
+     - Bursts start from the DC point in their own band, take no mismatch samples, and CI runs them at tt.
+     - the CI time in the README
+     - STATE38
+   * - 39
+     - The wiring's resistance from Magic's RC extraction (cascode gate 1.6 ohm, drain 0.179 ohm, vss 0.124 ohm) costs 0.14 and 0.22 dB at ss_hot, twice the hand ladders.
+     - the stated 0.1 dB is missed
+     - ``make wires`` takes its resistances from the RC extraction, and the ground path is to be lowered.
+     - ``make wires``
+     - STATE39
+   * - 40
+     - With the straps the margin of pout_900 at ss_hot is 0.12 dB, so with the filter and the pass device the stage would give about 13.8 dBm.
+     - blocks pout_900 once the filter and the regulator are in
+     - The network's retune must buy 0.3 dB of margin at ss_hot in both bands.
+     - pa_900 and pa_1800 at ss_hot with every part in the path
+     - STATE40
+   * - 41
+     - A 12 mm pfet_01v8 pass device of L 0.15 um leaks 174 uA at ff and 85 C with its gate at its source, so a bleeder would hold vddpa_reg near vddpa with en_pa low.
+     - blocks the burst at hot corners
+     - L 0.25 um, the error amplifier's output stage and the gate's hold pfet from vddpa, an nfet pull-down on vddpa_reg while en_pa is low, and runs with vdd and vddpa at opposite ends.
+     - the supply runs of ``make modes``
+     - STATE41
+   * - 42
+     - Two vddpa and six vss wires form a 0.67 nH loop, so a stop of the stage's 60 mA lifts vddpa_reg by 0.15 V and puts the pass device and every 1.8 V device on vddpa_reg over 1.98 V at ff_cold.
+     - blocks the 1.8 V pair rows
+     - Decoupling split between vddpa's pad and vddpa_reg and damped, a g5v0d10v5 pull-down, and the stress figures taken over stops.
+     - pa_stop at every corner with the regulator in the path, the burst benches
+     - STATE42
+   * - 43
+     - A resistive bleeder draws only 4.5 uA at level 0, so the pass device's pole falls to 150 kHz, and the hardest case is level 0 with no carrier.
+     - risks the stability row and the burst hold
+     - A MOS current sink of about 100 uA that holds down to 35 mV, and reg_loop's AC cases at level 0 and level 14 with no carrier.
+     - reg_loop at every corner, pctl
+     - STATE43
+   * - 44
+     - A 256-tap string with a switch tree adds 510 to 1020 MOS instances and makes every whole-circuit bench 8 to 15 times slower.
+     - blocks the 30-minute CI aim
+     - A DAC of tens of devices, monotonic as shown by a DC mismatch sweep, and one pa_1800 record of the new top level timed before the burst length is fixed.
+     - ramp_dac (dac_monotonic with 8 samples), the CI time in the README
+     - STATE44
+   * - 45
+     - The pass gate (about 40 pF) slews at 5 V/us on 0.2 mA, so at one cycle a step 2 to 6 of the 16 steps are lost.
+     - the ramp's shape at the fastest setting
+     - An output stage that moves the gate 1 V within a step, and the lag of vddpa_reg behind the code printed by the burst benches.
+     - burst_900 and burst_1800 (ramp_lag_ns)
+     - STATE45

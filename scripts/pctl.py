@@ -6,8 +6,6 @@ import math
 import os
 import sys
 
-import numpy as np
-
 import pout
 
 LEVELS = (15, 10, 5, 0)
@@ -15,24 +13,30 @@ LOAD = 50.0
 CYCLES = 10
 
 
-def level_power(path, freq, tstop):
-    """Pout in dBm over the last whole cycles of one level's record, which must have settled."""
-    waves = pout.read_waves(path)
-    if "v(rfout)" not in waves:
-        raise pout.RecordError(f"{path} has no column v(rfout)")
-    time, rfout = waves["time"], waves["v(rfout)"]
-    start, held = pout.window(time, freq, tstop, CYCLES)
+def window_power(time, rfout, end, freq):
+    """Pout in W over the whole cycles that end at end."""
     period = 1 / freq
-    power = pout.output_power(time, rfout, start, period, CYCLES, LOAD)
+    start = end - CYCLES * period
+    if start < time[0] or end > time[-1] * (1 + pout.END_TOLERANCE):
+        raise pout.RecordError(f"the record does not hold {CYCLES} cycles before {end:.4g} s")
+    return pout.output_power(time, rfout, start, period, CYCLES, LOAD)
+
+
+def level_power(waves, end, freq, begin):
+    """Pout in dBm over the last cycles before end, which must have settled since begin."""
+    time, rfout = waves["time"], waves["v(rfout)"]
+    power = window_power(time, rfout, end, freq)
     if power <= 0:
-        raise pout.RecordError(f"{path}: no output at the carrier in the last cycles")
-    if held >= 2 * CYCLES:
-        before = pout.output_power(time, rfout, start - CYCLES * period, period, CYCLES, LOAD)
-        change = 10 * math.log10(power / before) if before > 0 else math.inf
-        if abs(change) > pout.SETTLE_LIMIT_DB:
-            raise pout.RecordError(
-                f"{path}: not settled, Pout changed by {change:+.3f} dB between the last {CYCLES} cycles "
-                f"and the {CYCLES} before them (limit {pout.SETTLE_LIMIT_DB} dB)")
+        raise pout.RecordError(f"no output at the carrier before {end:.4g} s")
+    earlier = end - CYCLES / freq
+    if earlier - CYCLES / freq < begin:
+        raise pout.RecordError(f"the level from {begin:.4g} s to {end:.4g} s holds fewer than {2 * CYCLES} cycles")
+    before = window_power(time, rfout, earlier, freq)
+    change = 10 * math.log10(power / before) if before > 0 else math.inf
+    if abs(change) > pout.SETTLE_LIMIT_DB:
+        raise pout.RecordError(
+            f"not settled before {end:.4g} s: Pout changed by {change:+.3f} dB between the last {CYCLES} "
+            f"cycles and the {CYCLES} before them (limit {pout.SETTLE_LIMIT_DB} dB)")
     return 10 * math.log10(power / 1e-3)
 
 
@@ -44,17 +48,33 @@ def figures(powers):
     return ordered[0] - ordered[-1], min(steps)
 
 
+def read(path):
+    waves = pout.read_waves(path)
+    if "v(rfout)" not in waves:
+        raise pout.RecordError(f"{path} has no column v(rfout)")
+    return waves
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--freq", type=float, required=True, help="carrier frequency, Hz")
-    parser.add_argument("--tstop", type=float, required=True, help="each level's transient stop time, s")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--ends", help="times at which levels 15, 10, 5 and 0 end, s, with commas between them")
+    parser.add_argument("--single", type=float, metavar="TSTOP", help="print pout_dbm of one held record ending here")
+    parser.add_argument("--waves", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt"))
     arguments = parser.parse_args()
 
     try:
-        powers = {level: level_power(os.path.join(arguments.folder, f"waves_l{level}.txt"),
-                                     arguments.freq, arguments.tstop) for level in LEVELS}
-    except pout.RecordError as error:
+        waves = read(arguments.waves)
+        if arguments.single:
+            print(f"pout_dbm = {level_power(waves, arguments.single, arguments.freq, waves['time'][0]):.4f}")
+            return 0
+        ends = [float(value) for value in (arguments.ends or "").split(",") if value]
+        if len(ends) != len(LEVELS) or sorted(ends) != ends:
+            raise pout.RecordError(f"--ends must give {len(LEVELS)} rising times, not {arguments.ends!r}")
+        begins = [waves["time"][0]] + ends[:-1]
+        powers = {level: level_power(waves, end, arguments.freq, begin)
+                  for level, end, begin in zip(LEVELS, ends, begins)}
+    except (pout.RecordError, ValueError) as error:
         print(f"pctl: {error}", file=sys.stderr)
         return 1
     for level in LEVELS:

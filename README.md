@@ -1,26 +1,31 @@
 # eskdualbandpa
 
-eskdualbandpa is a dual-band Class-E driver amplifier, hard IP on SKY130, for a low-cost 900 MHz / 1.8 GHz transceiver. One cascode power stage serves both bands. Two g5v0d10v5 switches on the chip retune it, M3 by switching C3 into the drain's shunt capacitance and M4 by switching Csw into the load network. From a 0 dBm input it delivers at least 14 dBm into 50 ohm at 900 MHz and 13 dBm at 1.8 GHz, from supplies of 1.71 to 1.89 V.
+eskdualbandpa is a dual-band Class-E driver amplifier, hard IP on SKY130, for a low-cost 900 MHz / 1.8 GHz transceiver. One cascode power stage serves both bands. Two g5v0d10v5 switches on the chip retune it, M3 by switching C3 into the drain's shunt capacitance and M4 by switching Csw into the load network. From a 0 dBm input it delivers at least 14 dBm into 50 ohm at 900 MHz and 13 dBm at 1.8 GHz, from supplies of 1.71 to 1.89 V. Its output power is set by the stage's supply: a linear regulator, supply_reg, follows an 8-bit R-2R DAC, ramp_dac, whose code comes from the burst sequencer ramp_ctrl in `rtl/`.
 
 The [datasheet](doc/datasheet.md) tells you how to use the amplifier. It gives the ports and operating conditions, the performance at each corner, switching times and idle currents, the limits of use, the main curves, the model and the layout.
 
 ```
-          vdd                               vddpa
-           |                                  |
-rfin --[bias_buffer]--x--[pa_driver]--g1--+  choke 21.1 nH
+clk, rst_n, tx_on, band_req, level[3:0], ramp_sel[1:0]
+   |
+[ramp_ctrl] --code[7:0]--> [ramp_dac] --vref--> [supply_reg] <-- vddpa
+   |  ^ reg_low                                     |
+   |  +---------------------------------------------+ vddpa_reg
+   | en_pa, band_pa                                 |
+          vdd                                       |
+           |                                        |
+rfin --[bias_buffer]--x--[pa_driver]--g1--+  choke 13.8 nH
          | input inverter, Rf             |    |
          | supply detector -> en_drv      |  drain --L2--a--C2--b--Ls--rfout
-         | band -> g3, g4                 |    |               |        |
+         | band_pa -> g3, g4              |    |               |        |
          | vb3, vb4 (15/19 vdd)         [pa_core]          [c2_switch]  Lp
          +------------------------------ M1 nfet_01v8       M4 g5v0d10v5 |
                                          M2 g5v0d10v5,      and Csw     vss
                                             gate at vdd
                                          C3 + M3 g5v0d10v5
 ```
-
 ## Quick start
 
-You need ngspice, Magic, netgen and Verilator 5, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and the sign-off command `signoff`. The project does not build signoff. It is a required tool, and only a run whose last line is SIGNOFF PASS is signed off.
+You need ngspice with its d_cosim code model, Icarus Verilog, Magic, netgen and Verilator 5, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and the sign-off command `signoff`. The project does not build signoff. It is a required tool, and only a run whose last line is SIGNOFF PASS is signed off.
 
 | command | what it prints | time on 8 cores |
 |---|---|---|
@@ -38,8 +43,31 @@ You need ngspice, Magic, netgen and Verilator 5, the sky130A PDK under `$PDK_ROO
 | pa_core | M1 (1680 um, L 0.15) under M2 (1680 um, L 0.5) with its gate held at vdd by 500 ohm and 20 pF, C3 (ten 11.935 um MIM units, 2.9 pF) to ground through M3 (1560 um), the C3-M3 bias resistor and M3's gate bypass, drawn in `layout/pa_core.tcl` |
 | c2_switch | lnotch (0.95 nH) and Csw (2.0 pF MIM) to ground through M4 (8000 um), a trap (0.73 nH and 15.5 pF MIM) across M4, M4's bias resistor and gate bypass |
 | output_network | choke (13.8 nH), L2 (3.20 nH), C2 (7.0 pF MIM), Ls (0.01 nH) and the port's shunt coil Lp (5.54 nH) |
+| supply_reg | the stage's supply regulator: a 20 mm pfet_01v8 pass device of L 0.25 um from vddpa to vddpa_reg, an error amplifier with matched 1/3 dividers and its output stage on vddpa, a slew boost of 1.5 mA, a detector that puts the pass device in dropout at the top code, a 100 uA MOS sink, a g5v0d10v5 pull-down while en_pa is low, the reg_low flag, 800 pF of decoupling at the pad (half of it damped) and 15 pF at vddpa_reg |
+| ramp_dac | 8-bit segmented R-2R DAC, ratiometric to vdd: an R-2R ladder for the lower five bits and 2R legs for the upper three, 31 poly units of 22 kohm, each leg switched by its own inverter |
+| ramp_ctrl | the burst sequencer in `rtl/ramp_ctrl.sv`, synthesisable SystemVerilog on a 26 MHz clock (see [its guide](doc/ramp_ctrl.md)) |
 
-Coils are lumped, outside the drawn core, with Q = 10 at the band's frequency (series R, or a parallel R for the choke, which also has 0.5 ohm of DC resistance). The top level, `cells/eskdualbandpa.spice`, connects the blocks. It carries the estimated loads of the wiring between them, with the floorplan that they assume.
+Coils are lumped, outside the drawn core, with Q = 10 at the band's frequency (series R, or a parallel R for the choke, which also has 0.5 ohm of DC resistance). The analog top level, `cells/eskdualbandpa.spice`, connects the analog blocks and takes en_pa, band_pa and code[7:0] from the logic, which it answers with reg_low. It carries the estimated loads of the wiring between them, with the floorplan that they assume.
+
+## Power control and bursts
+
+The stage's output power follows the square of its supply, so each power level is a supply. ramp_ctrl takes band_req, level and ramp_sel at the start of a burst, and drives the DAC code, the band switches and the stage's enable. ramp_dac turns the code into vref = vdd x code / 256, and supply_reg holds vddpa_reg at vref. Level 15 is code 255, where a detector on vref pulls the pass device's gate to vss, so the stage runs from vddpa less about 14 mV. Each level below is 2 dB lower. The codes of the 16 levels are in `rtl/ramp_levels.svh`, which `scripts/level_table.py` writes.
+
+A burst runs as follows, with times in cycles of the 26 MHz clock:
+
+| step | en_pa | code | time |
+|---|---|---|---|
+| tx_on seen high by the synchroniser | low | 0 | 2 to 3 cycles after tx_on rises |
+| band change, if band_req differs from band_pa | low | 0 | 32 cycles (1.23 us) |
+| wait for reg_low, vddpa_reg under 0.1 V | low | 0 | 2 cycles through its synchroniser, longer if vddpa_reg is high |
+| en_pa rises, the driver settles | high | 0 | 4 cycles |
+| ramp up, 16 raised-cosine steps to the level's code | high | rising | 16 steps of 1, 4, 16 or 32 cycles (0.62, 2.5, 9.8 or 19.7 us) |
+| hold | high | the level's code | while tx_on stays high |
+| ramp down, the same steps from the step reached | high | falling | as the ramp up |
+| code 0 | high | 0 | 8 cycles |
+| en_pa falls | low | 0 | |
+
+A tx_on that falls during the ramp up turns the ramp down from the step reached. rst_n drops en_pa and the code at once, and band_pa then follows band_req. [The sequencer's guide](doc/ramp_ctrl.md) gives the rest, and [the regulator's note](doc/supply_reg.md) its design.
 
 ## Results
 

@@ -25,11 +25,17 @@ pa_core is drawn and extracted. The other blocks and the coils are schematic, an
 |---|---|---|
 | rfin | in | RF input from 50 ohm, AC-coupled inside |
 | rfout | out | RF output into a 50 ohm load |
-| band | in | static, low selects 900 MHz, high selects 1.8 GHz |
-| en | in | static, high enables the carrier, low holds the switch off |
-| vdd | supply | driver, input buffer and bias |
-| vddpa | supply | power stage, through the choke |
+| clk | in | 26 MHz clock, 1.8 V CMOS |
+| rst_n | in | asynchronous reset, active low; drops en_pa and the code at once |
+| tx_on | in | burst request, synchronised inside |
+| band_req | in | band of the next burst, low for 900 MHz, high for 1.8 GHz |
+| level[3:0] | in | power level of the next burst, 15 is full power, 2 dB a level |
+| ramp_sel[1:0] | in | ramp step of 1, 4, 16 or 32 clock cycles |
+| vdd | supply | driver, input buffer, bias, DAC, regulator's amplifier and logic |
+| vddpa | supply | power stage, through the regulator and the choke |
 | vss | ground | bond with at least six wires |
+
+Inside the IP, ramp_ctrl drives the analog top level's en_pa, band_pa and code[7:0] through standard-cell buffers, and supply_reg answers with reg_low. The static whole-circuit benches drive those nets from sources through 500 ohm, as the logic holds them, with the code at 255 (level 15) unless a section says otherwise.
 
 ## Operating conditions
 
@@ -47,9 +53,11 @@ The whole-circuit benches bond each pad with 1 nH wires of Q = 30 (two for each 
 
 Apply vddpa before or together with vdd. The benches ramp vdd with vddpa already present, and vddpa ramping after vdd is not simulated. A supply detector in bias_buffer holds the driver off until vdd is high enough for g1 to rest low, and lets it go about 100 ns later, so the switch never conducts from vddpa while vdd ramps. The pa_sequence bench covers supply ramps of 100 ns and 10 us with vddpa already present.
 
-With en high and a carrier at rfin, the input inverter drives pa_driver, which switches g1 (M1's gate) rail to rail. Drive the band pin before you enable the carrier, or allow the band switching time below. M3's and M4's gates are filtered so that their Cgd ripple stays off the 1.8 V logic, and they take up to 0.76 us to settle.
+You ask for a burst by raising tx_on, with band_req, level and ramp_sel set. ramp_ctrl takes them at the start of the burst, changes band_pa and waits 32 cycles if the band changed, waits for reg_low, raises en_pa, and ramps the code through 16 raised-cosine steps to the level's code. It holds while tx_on stays high, ramps down the same steps when tx_on falls, holds code 0 for 8 cycles and lowers en_pa. The README's timing table gives every step. With en_pa high and a carrier at rfin, the input inverter drives pa_driver, which switches g1 (M1's gate) rail to rail. M3's and M4's gates are filtered so that their Cgd ripple stays off the 1.8 V logic, and they take up to 0.76 us to settle, which the band wait covers.
 
-The switching times and idle currents come from the pa_switching bench at every corner (`make datasheet` at commit 45f0275, also written to `build/datasheet/switching.csv`):
+supply_reg sets vddpa_reg to vref, and level 15 puts its pass device in dropout. With en_pa low the pass gate is held at vddpa and a g5v0d10v5 device pulls vddpa_reg to vss, so no current flows into the stage between bursts. A pfet holds the pass gate at vddpa while vdd is low, so the stage stays off at power-up whatever order the supplies come in.
+
+The switching times and idle currents come from the pa_switching bench at every corner (`make datasheet` at commit 45f0275, before the regulator, the DAC and the logic were in the top level, also written to `build/datasheet/switching.csv`). The enable times are for en_pa, the band times for band_pa:
 
 | quantity | tt | worst (corner) |
 |---|---|---|
