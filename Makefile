@@ -11,12 +11,22 @@ test: probes pytest model-test rtl-test rtl-cosim extract signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# Run the configurations side by side, the bursts' two long runs beside the others' many short ones
 signoff:
+	@mkdir -p build/signoff_logs
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "make: signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  case $$name in *_burst) cores=2 ;; pa_core) cores=1 ;; *) cores=5 ;; esac; \
+	  echo "make: signoff run -j $$cores $$config"; \
+	  ( signoff run -j $$cores $$config > build/signoff_logs/$$name.log 2>&1; echo $$? > build/signoff_logs/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "make: signoff run $$config"; cat build/signoff_logs/$$name.log; \
+	  test "$$(cat build/signoff_logs/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 # Build and run the model's testbench in Verilator
 model-test:
@@ -112,8 +122,8 @@ modes: extract rtl-cosim
 bursts: extract rtl-cosim
 	@mkdir -p build/bursts
 	@for bench in burst_900 burst_1800; do \
-	  echo "make: signoff sim $(CONFIG) $$bench --corner ss_hot,ss_cold,ff_cold --samples 0"; \
-	  signoff sim $(CONFIG) $$bench --corner ss_hot,ss_cold,ff_cold --samples 0 --out build/bursts/$$bench > build/bursts/$$bench.log 2>&1; \
+	  echo "make: signoff sim signoff/eskdualbandpa_burst.toml $$bench --corner ss_hot,ss_cold,ff_cold --samples 0"; \
+	  signoff sim signoff/eskdualbandpa_burst.toml $$bench --corner ss_hot,ss_cold,ff_cold --samples 0 --out build/bursts/$$bench > build/bursts/$$bench.log 2>&1; \
 	  cat build/bursts/$$bench.log; \
 	done
 

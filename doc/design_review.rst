@@ -232,19 +232,19 @@ Rows 25, 26 and 34 come from the same review and from the reading of the plan fo
      - risks the range row at the corners
      - Measure the floor first, and reduce the drive at the lowest levels where it binds.
      - pctl_900 and pctl_1800 at level 0
-     - STATE35
+     - Measured at tt. With vddpa_reg near 0 V the feedthrough gives about -18.6 dBm at 900 MHz, 34.5 dB below level 15 (the Pout-against-code run of ``make levels`` at commit 1aa4378). pctl_900 and pctl_1800 give 28.11 and 28.52 dB from level 15 to level 0 (signoff sim at commit 1aa4378). The corners are not run yet, and no drive reduction is built.
    * - 36
      - The regulator's no-load case measures nothing, because the code is 0 whenever en_pa is low. The lightest real load is en_pa high at level 14 with no carrier.
      - risks reg_loop_stability
      - reg_loop's AC cases are level 0 and level 14 with en_pa high and no carrier.
      - reg_loop at every corner
-     - STATE36
+     - Fixed. Phase margin 60.3 to 68.8 degrees over both cases and the four corners (signoff sim at commit 1aa4378), held by the project row reg_loop_stability.
    * - 37
      - en_pa can rise with vddpa_reg near 1.7 V: at power-up the error amplifier has no supply, and after a one-cycle reset in a level-15 hold the pass gate takes about 80 ns to slew.
      - risks the stress rows, and the burst starts with no ramp
      - en_pa waits for reg_low (vddpa_reg under 0.1 V), and a pfet holds the pass gate at vddpa while vdd or en_pa is low.
      - burst_900 and burst_1800 (en_on_supply_v), the power-up and reset runs of ``make modes``
-     - STATE37
+     - Fixed. en_on_supply_v is 0.2 mV at 900 MHz and 0 V at 1.8 GHz at tt. At power-up with a burst already asked for, en_pa rises with vddpa_reg at 2.0 mV, and after a one-cycle rst_n in a level-15 hold at 3.5 mV (``make modes`` at commit 1aa4378).
    * - 38
      - A burst at 1.8 GHz with a band wait runs 15 to 24 minutes, and 16 burst runs would push CI to 30 to 38 minutes.
      - risks the 30-minute CI aim
@@ -256,40 +256,40 @@ Rows 25, 26 and 34 come from the same review and from the reading of the plan fo
      - the stated 0.1 dB is missed
      - ``make wires`` takes its resistances from the RC extraction, and the ground path is to be lowered.
      - ``make wires``
-     - STATE39
+     - Open. ``make wires`` now takes the RC extraction's resistances and moves Pout at ss_hot by -0.151 and -0.198 dB (commit 1dcbc74). 0.115 ohm of the ground path's 0.124 ohm lies in M1's contacted source strips, under the straps, and full strip metal lowered it only to 0.118 ohm (failure note "The wiring run from the RC extraction costs twice the hand ladders").
    * - 40
      - With the straps the margin of pout_900 at ss_hot is 0.12 dB, so with the filter and the pass device the stage would give about 13.8 dBm.
      - blocks pout_900 once the filter and the regulator are in
      - The network's retune must buy 0.3 dB of margin at ss_hot in both bands.
      - pa_900 and pa_1800 at ss_hot with every part in the path
-     - STATE40
+     - Open. Three retunes of the network on the wired core with a stand-in for the pass device reach at best 13.946 dBm at 900 MHz while technique_900 holds, and that point loses two harmonic rows at ff_cold (failure note "Retuning the load network does not buy 0.3 dB of Pout margin at 900 MHz").
    * - 41
      - A 12 mm pfet_01v8 pass device of L 0.15 um leaks 174 uA at ff and 85 C with its gate at its source, so a bleeder would hold vddpa_reg near vddpa with en_pa low.
      - blocks the burst at hot corners
      - L 0.25 um, the error amplifier's output stage and the gate's hold pfet from vddpa, an nfet pull-down on vddpa_reg while en_pa is low, and runs with vdd and vddpa at opposite ends.
      - the supply runs of ``make modes``
-     - STATE41
+     - Fixed as planned. With en_pa low, vddpa_reg stays under 0.7 mV with vdd at 1.71 V and vddpa at 1.89 V, and under 0.8 mV the other way round (``make modes`` at commit 1aa4378). The fast and hot crossing is not run yet.
    * - 42
      - Two vddpa and six vss wires form a 0.67 nH loop, so a stop of the stage's 60 mA lifts vddpa_reg by 0.15 V and puts the pass device and every 1.8 V device on vddpa_reg over 1.98 V at ff_cold.
      - blocks the 1.8 V pair rows
      - Decoupling split between vddpa's pad and vddpa_reg and damped, a g5v0d10v5 pull-down, and the stress figures taken over stops.
      - pa_stop at every corner with the regulator in the path, the burst benches
-     - STATE42
+     - Fixed. supply_reg has 420 pF at the pad, 380 pF more through about 1 ohm, and 15 pF at vddpa_reg. pa_stop at ff_cold with the regulator at level 15 peaks at 1.967 V across vddpa_reg and vss (signoff sim at commit 1aa4378). A stop at level 14 is not run.
    * - 43
      - A resistive bleeder draws only 4.5 uA at level 0, so the pass device's pole falls to 150 kHz, and the hardest case is level 0 with no carrier.
      - risks the stability row and the burst hold
      - A MOS current sink of about 100 uA that holds down to 35 mV, and reg_loop's AC cases at level 0 and level 14 with no carrier.
      - reg_loop at every corner, pctl
-     - STATE43
+     - Fixed. The sink is an nfet_01v8 of 20 times 20 um at L 1 um copying 5 uA, about 100 uA at 59 mV. reg_loop covers level 0 and level 14 with no carrier at every corner.
    * - 44
      - A 256-tap string with a switch tree adds 510 to 1020 MOS instances and makes every whole-circuit bench 8 to 15 times slower.
      - blocks the 30-minute CI aim
      - A DAC of tens of devices, monotonic as shown by a DC mismatch sweep, and one pa_1800 record of the new top level timed before the burst length is fixed.
      - ramp_dac (dac_monotonic with 8 samples), the CI time in the README
-     - STATE44
+     - Fixed. ramp_dac has 31 poly units and 34 MOS instances. Its smallest step over eight mismatch samples at tt is 0.553 LSB (signoff sim at commit 91b3d41). One pa_1800 record of the new top level took 46 s at tt and 42 s at ss_hot, against 34 s at ss_hot before.
    * - 45
      - The pass gate (about 40 pF) slews at 5 V/us on 0.2 mA, so at one cycle a step 2 to 6 of the 16 steps are lost.
      - the ramp's shape at the fastest setting
      - An output stage that moves the gate 1 V within a step, and the lag of vddpa_reg behind the code printed by the burst benches.
      - burst_900 and burst_1800 (ramp_lag_ns)
-     - STATE45
+     - Fixed at level 15. A 1.5 mA slew boost, which trips on an error of about 55 mV, and a detector that pulls the gate to vss at the top code. ramp_lag_ns is LAG at tt. At the lowest levels the loop still settles slowly (failure note "The regulator settles slowly at the low levels").

@@ -111,6 +111,71 @@ c2_switch notches the high band's second harmonic (lnotch with Csw, 3.6 GHz with
 
 M4's drain n4 stays between 0.99 and 1.96 V at ff_cold with M4 off at 900 MHz, so its junction stays reverse-biased and its channel off, and between -0.06 and 0.06 V with M4 on at 1.8 GHz (m4_drain_min_v and m4_drain_max_v of pa_900 and pa_1800). You must filter every harmonic off the chip before an antenna, and the second harmonic of the 900 MHz band most of all.
 
+## Power control and bursts
+
+Each level is 2 dB below the one above, from 15 (full power, the pass device in dropout) to 0. The level table in `rtl/ramp_levels.svh` is the square law, code(n) = round(255 x 10^((n - 15) / 10)), from 8 at level 0 to 255 at level 15. The benches in this section run at tt, with the figures' commands and the commit named in each table.
+
+### Power control
+
+pctl_900 and pctl_1800 step the code down through levels 15, 10 and 5 to 0 in one record, as a ramp down does, and take Pout over the last ten cycles of each level (levels 10 and 5 held 250 ns, level 0 held 500 ns). `signoff sim signoff/eskdualbandpa.toml pctl_900 --corner tt --samples 0` (and pctl_1800) on the working tree of commit 1aa4378:
+
+| level (code) | vddpa_reg, 900 MHz | Pout, 900 MHz | vddpa_reg, 1.8 GHz | Pout, 1.8 GHz |
+|---|---|---|---|---|
+| 15 (255) | 1.782 V | 15.93 dBm | 1.776 V | 15.62 dBm |
+| 10 (81) | 0.513 V | 5.91 dBm | 0.515 V | 4.99 dBm |
+| 5 (26) | 0.148 V | -4.50 dBm | 0.148 V | -5.73 dBm |
+| 0 (8) | 52.5 mV | -12.19 dBm | 49.7 mV | -12.90 dBm |
+| range, level 15 to level 0 | | 28.11 dB | | 28.52 dB |
+| smallest fall per level | | 1.54 dB | | 1.43 dB |
+
+With vddpa_reg near 0 V the stage still gives about -18.6 dBm at 900 MHz from the feedthrough of g1's edges (the Pout-against-code run at codes 6 to 9), so no supply gives silence; only en_pa low does. The regulator settles slowly at the lowest codes (the failure note "The regulator settles slowly at the low levels"), and the corners of this section are not run yet.
+
+### Regulator loop
+
+reg_loop breaks supply_reg's loop at its feedback node and injects there, with en_pa high and no carrier, at level 0 and level 14. It then steps the code from 180 to 203 and from 6 to 8 with the stage switching at 900 MHz. `signoff sim signoff/eskdualbandpa.toml reg_loop --corner CORNER --samples 0` on the working tree of commit 1aa4378:
+
+| corner | phase margin, level 0 | phase margin, level 14 | overshoot of the steps |
+|---|---|---|---|
+| tt | 65.9 deg | 63.6 deg | 53.6 mV |
+| ss_hot | 68.8 deg | 66.2 deg | 71.7 mV |
+| ss_cold | 60.3 deg | 63.1 deg | 143.5 mV |
+| ff_cold | 60.8 deg | 60.5 deg | 97.3 mV |
+
+The loop crosses over between 0.8 and 2.1 MHz. Its compensation is 40 pF from the pass gate to vddpa_reg with about 300 ohm in series.
+
+### Reference DAC
+
+ramp_dac's bench sweeps all 256 codes at DC and steps the code in transient into 1 pF and 200 kohm. `signoff sim signoff/eskdualbandpa.toml ramp_dac --corner CORNER` at commit 91b3d41:
+
+| corner | smallest step | INL | settling, ramp step and mid-scale carry | current from vdd |
+|---|---|---|---|---|
+| tt | 0.915 LSB | 0.053 LSB | 25.4 ns | 126 uA |
+| ss_hot | 0.905 LSB | 0.060 LSB | 29.7 ns | 103 uA |
+| ss_cold | 0.912 LSB | 0.073 LSB | 28.0 ns | 110 uA |
+| ff_cold | 0.920 LSB | 0.066 LSB | 21.2 ns | 158 uA |
+
+Eight mismatch samples at tt keep the smallest step between 0.553 and 0.940 LSB, so the DAC stays monotonic. Its full scale at code 255 is 0.969 of vdd at tt with the 200 kohm load.
+
+### Burst
+
+burst_900 and burst_1800 run ramp_ctrl in d_cosim (Icarus) with the whole circuit: one burst at level 15 with one clock cycle a step, from the DC point in its own band, tx_on from 30 ns to 1 us, in a 2.05 us record. BURST_SOURCE
+
+| figure | 900 MHz | 1.8 GHz |
+|---|---|---|
+BURST_ROWS
+
+### Mode changes
+
+These runs use the burst's fixture at 900 MHz and run once, outside CI (`make modes`, working tree of commit 1aa4378):
+
+| run | result |
+|---|---|
+| power-up: vdd ramps from 0 in 1 us with rst_n released at 10 ns and a burst already asked for | en_pa rises at 586 ns with vddpa_reg at 2.0 mV, vddpa_reg stays under 3.3 mV before it, and falls to 15.8 mV when en_pa falls. M2's drain-gate peaks at 2.08 V. The worst 1.8 V pair is the pass device's, from the vddpa pad to vddpa_reg, at 1.9806 V, 0.6 mV over the 1.98 V limit (signoff/pending, mode_powerup_vpair) |
+| one-cycle rst_n at 980 ns, in a level-15 hold, tx_on still high | en_pa falls at once, with vddpa_reg at 1.77 V, and rises again at 1.35 us, with vddpa_reg at 3.5 mV, for a new burst. Worst pair 1.908 V |
+| tx_on dropped at the fifth step of the ramp up | the code peaks at 56, the fifth step of level 15, and turns down from it. vddpa_reg peaks at 0.529 V and is 20.9 mV when en_pa falls. Worst pair 1.895 V |
+| vdd at 1.71 V, vddpa at 1.89 V, en_pa low | vddpa_reg stays under 0.7 mV, worst pair 1.89 V |
+| vdd at 1.89 V, vddpa at 1.71 V, en_pa low | vddpa_reg stays under 0.8 mV, worst pair 1.907 V |
+
 ## Specification
 
 Every row of the specification and every row of the project's own is met at every corner it names, except the two switching-point rows and the second harmonic at 900 MHz. The limits and corners are in `signoff/eskdualbandpa.limits.toml`, and the project's rows in `signoff/eskdualbandpa.toml`.
