@@ -17,9 +17,9 @@ supply_reg sits between the vddpa pad and the choke of output_network and sets t
 
 Both dividers end on a common foot of about 0.4 V rather than on vss. The foot's level cancels between the two inputs, and it keeps the lvt input pair out of triode at level 0. The feedback divider is fed through a 2 kohm and 1 pF filter, because the weak-inversion pair would otherwise rectify the carrier's ripple on vddpa_reg into an offset.
 
-The pair runs at 20 uA. Each side's current is mirrored ten times onto the gate, the reference side through a pfet mirror on vddpa, so the gate reaches vddpa whatever vdd is. The quiescent output stage carries 100 uA. For large errors each side's current is also compared with 0.6 of its rest value. A side that falls below it (an error of about 90 mV or more at vddpa_reg) switches on a boost: 1.5 mA pulling the gate down, or 150 uA into the up mirror, which gives 1.5 mA pulling it up. Near the operating point the boost is off and does not change the loop.
+The pair runs at 20 uA. Each side's current is mirrored ten times onto the gate, the reference side through a pfet mirror on vddpa, so the gate reaches vddpa whatever vdd is. The quiescent output stage carries 100 uA. For large errors each side's current is also compared with 0.75 of its rest value. A side that falls below it (an error of about 55 mV or more at vddpa_reg) switches on a boost: 1.5 mA pulling the gate down, or 150 uA into the up mirror, which gives 1.5 mA pulling it up. Near the operating point the boost is off and does not change the loop.
 
-The detector compares vref with 0.93 of vdd on an nfet pair. Level 14 (code 203) sits near 0.79 of vdd and code 255 near 0.97, so only codes from about 243 up trip it. While it is tripped and en_pa is high, an nfet holds the gate at vss and the up path is opened, so nothing fights the pull-down. When the code falls, the pull-down releases within a few ns and the up boost lifts the gate.
+The detector compares vref with 0.93 of vdd on an nfet pair. Level 14 (code 203) sits near 0.79 of vdd and code 255 near 0.97, so only codes from about 243 up trip it. While it is tripped, an nfet holds the gate at vss and the up path is opened, so nothing fights the pull-down. Its output is held low while en_pa is low, so one inverter on it gives the AND with en_pa. When the code falls, the pull-down releases within a few ns and the up boost lifts the gate.
 
 While en_pa is low, or while vdd is still down, a pfet ties the gate to vddpa and a g5v0d10v5 nfet pulls vddpa_reg to vss. A MOS sink of about 100 uA loads vddpa_reg at all times.
 
@@ -39,36 +39,18 @@ The AC cases hold code 8 (level 0) and code 203 (level 14) with en_pa high and t
 
 ## Figures
 
+`signoff sim signoff/eskdualbandpa.toml reg_loop --corner CORNER --samples 0` on the working tree of commit 1aa4378:
+
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| phase margin, level 0 (deg) | 66.1 | 69.1 | 61.0 | 61.2 |
-| crossover, level 0 (MHz) | 1.08 | 0.76 | 0.96 | 1.61 |
-| phase margin, level 14 (deg) | 64.4 | 66.9 | 63.8 | 61.5 |
-| crossover, level 14 (MHz) | 1.43 | 1.03 | 1.14 | 2.10 |
-| overshoot, code 180 to 203 (mV) | 0.64 | 1.57 | 1.27 | 1.22 |
-| overshoot, code 6 to 8 (mV) | 1.27 | 1.06 | 0.90 | 1.36 |
-| settle_level14_ns | 180 | 180 | 176 | 164 |
-| vddpa_reg 180 to 200 ns after the stage starts, code 180 (V) | 1.213 | 1.130 | 1.147 | 1.290 |
-| vddpa_reg 180 to 200 ns after the step to 203 (V) | 1.367 | 1.274 | 1.285 | 1.454 |
-| vddpa_reg 180 to 200 ns after the step to 8 (mV) | 10.6 | -1.2 | 2.9 | 29.2 |
+| phase margin, level 0 (deg) | 65.9 | 68.8 | 60.3 | 60.8 |
+| phase margin, level 14 (deg) | 63.6 | 66.2 | 63.1 | 60.5 |
+| overshoot of the code steps (mV) | 53.6 | 71.7 | 143.5 | 97.3 |
 
-With no carrier at tt the output is 62.3 mV at code 8 and 1.421 V at code 203 against a vref of 59.7 mV and 1.418 V. At code 255 the gate is at 23 uV and vddpa_reg at 1.79995 V.
-
-Whole circuit at tt, level 15:
-
-| figure | 900 MHz | 1.8 GHz |
-|---|---|---|
-| Pout (dBm) | 15.91 | 15.62 |
-| drain efficiency (%) | 42.7 | 38.0 |
-| worst 1.8 V pair (V) | 1.877 | 1.868 |
-
-pctl_900 at tt: level 15 settles at 15.91 dBm (vddpa_reg 1.782 V) and level 10 at 5.91 dBm (0.513 V). Level 5 is not settled in its 200 ns record (Pout moves 0.46 dB between the last two 10-cycle windows), so the script prints no range or step. Level 0 ends at -18.69 dBm with vddpa_reg at -6 mV.
-
-A drive stop and en falling at level 15, ff_cold, 1.8 GHz (pa_stop): M2's drain-gate peaks at 4.31 V, and the worst 1.8 V pair at 2.018 V, above the 1.98 V limit. With the probe list of the first cut the same run reads 1.967 V, so the excess is on a pair of a device added in this cut, and it is not yet located. Raising the bare pad capacitance to 490 pF left it at 2.018 V.
+The loop crosses over between 0.8 and 2.1 MHz. At code 255 the gate sits at vss and the pass device drops about 14 mV at the stage's 51 to 53 mA at tt. The power-control and burst figures are in the datasheet.
 
 ## Limits of this cut
 
-- The loop is slow with the stage switching. The Miller capacitor sets the crossover at 0.8 to 2.1 MHz across the corners at every load, and at 100 uA the output pole (the pass device's 3 mS against the stage's capacitance) leaves no room for more. A code step or the stage's start therefore settles with a time constant near 110 ns, and 200 ns after the step at level 14 the output is still about 50 mV below the reference. Load-dependent bias of the amplifier would raise the loaded crossover without touching the light-load case.
-- At levels 0 and 5 with the stage switching, the output falls far below the reference after the stage starts and has not recovered by the end of the record.
-- The 1.8 V pair limit is missed in pa_stop at ff_cold (2.018 V), see above.
-- The stage's ripple on vddpa_reg at level 14 is about 0.38 V peak to peak with 15 pF at the output (read at tt before the 300 ohm and the feedback filter were added).
+- The loop settles slowly at the lowest codes with the stage switching, see the failure note "The regulator settles slowly at the low levels". The power-control benches hold level 0 for 500 ns for that reason, and the level table stays the square law.
+- A stop at level 14 and the corners of the burst are not run in CI.
+- At power-up with a burst already asked for, the pass device's drain-source reaches 1.9806 V at tt, 0.6 mV over the 1.98 V limit.
