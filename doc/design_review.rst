@@ -250,7 +250,7 @@ Rows 25, 26 and 34 come from the same review and from the reading of the plan fo
      - risks the 30-minute CI aim
      - Bursts start from the DC point in their own band, take no mismatch samples, and CI runs them at tt.
      - the CI time in the README
-     - STATE38
+     - Fixed. Each burst starts from the DC point in its own band, the burst benches run at tt only and in their own configuration beside the others, and a clean clone at commit c3ce146 ran ``.ci/run`` in 1154 s on 8 cores. The other corners of the bursts run outside CI (``make bursts``) and were not run.
    * - 39
      - The wiring's resistance from Magic's RC extraction (cascode gate 1.6 ohm, drain 0.179 ohm, vss 0.124 ohm) costs 0.14 and 0.22 dB at ss_hot, twice the hand ladders.
      - the stated 0.1 dB is missed
@@ -292,4 +292,4 @@ Rows 25, 26 and 34 come from the same review and from the reading of the plan fo
      - the ramp's shape at the fastest setting
      - An output stage that moves the gate 1 V within a step, and the lag of vddpa_reg behind the code printed by the burst benches.
      - burst_900 and burst_1800 (ramp_lag_ns)
-     - Fixed at level 15. A 1.5 mA slew boost, which trips on an error of about 55 mV, and a detector that pulls the gate to vss at the top code. ramp_lag_ns is LAG at tt. At the lowest levels the loop still settles slowly (failure note "The regulator settles slowly at the low levels").
+     - Fixed at level 15. A 1.5 mA slew boost, which trips on an error of about 55 mV, and a detector that pulls the gate to vss at the top code. ramp_lag_ns is 12.4 ns at 900 MHz and 12.7 ns at 1.8 GHz at tt (signoff run at commit 1aa4378). At the lowest levels the loop still settles slowly (failure note "The regulator settles slowly at the low levels").

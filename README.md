@@ -30,9 +30,9 @@ You need ngspice with its d_cosim code model, Icarus Verilog, Magic, netgen and 
 | command | what it prints | time on 8 cores |
 |---|---|---|
 | `make sim` | pa_core's strap report, then Pout, drain efficiency, DC power, the stress figures, the switching point and the second and third harmonics of pa_900 and pa_1800 at tt, each with the rows it meets or misses | 90 s on a fresh clone |
-| `make test` | the pytest tests, the model's testbench, pa_core's DRC, LVS and extraction, then a sign-off run of each configuration in `signoff/`, ending with a SIGNOFF line for each | 9 to 10 minutes |
+| `make test` | the pytest tests, the model's and ramp_ctrl's testbenches, pa_core's DRC, LVS and extraction, then a sign-off run of each configuration in `signoff/`, side by side, ending with a SIGNOFF line for each | about 19 minutes |
 
-`make sim` builds the layout and the extraction that it needs, and it runs both benches even when a row is missed. It fails only when a bench prints no figures. The times are from a fresh clone at commit 48c2a4e with an empty HOME, and from the CI run below.
+`make sim` builds the layout and the extraction that it needs, and it runs both benches even when a row is missed. It fails only when a bench prints no figures. The time of `make sim` is from a fresh clone at commit 48c2a4e with an empty HOME, and that of `make test` from the CI run below at commit c3ce146.
 
 ## Blocks
 
@@ -71,43 +71,47 @@ A tx_on that falls during the ramp up turns the ramp down from the step reached.
 
 ## Results
 
-Each figure below is the worst over the corners tt, ss_hot, ss_cold and ff_cold, from `signoff run signoff/eskdualbandpa.toml` at commit 45f0275, with pa_core from its extraction and the other blocks from their schematics. The limits and corners are in `signoff/eskdualbandpa.limits.toml`, and the project's own rows in `signoff/eskdualbandpa.toml`.
+Each figure below is the worst over the corners tt, ss_hot, ss_cold and ff_cold, from `signoff run signoff/eskdualbandpa.toml` at commit 1aa4378, with pa_core from its extraction, the other blocks from their schematics, and the regulator at level 15 in the path. The limits and corners are in `signoff/eskdualbandpa.limits.toml`, and the project's own rows in `signoff/eskdualbandpa.toml` and `signoff/eskdualbandpa_burst.toml`.
 
 | row | bench.figure | limit | worst | at |
 |---|---|---|---|---|
-| pout_900 | pa_900.pout_dbm | at least 14 dBm | 14.03 | ss_hot |
+| pout_900 | pa_900.pout_dbm | at least 14 dBm | 13.98, unmet | ss_hot |
 | pout_1800 | pa_1800.pout_dbm | at least 13 dBm | 13.69 | ss_hot |
-| de_900 | pa_900.drain_eff_pct | at least 30% | 37.0 | ss_hot |
+| de_900 | pa_900.drain_eff_pct | at least 30% | 36.2 | ss_hot |
 | de_1800 | pa_1800.drain_eff_pct | at least 20% | 31.3 | ss_hot |
-| shunt_ratio | shunt_cap.ratio | 1.8 to 2.2 | 1.870 and 2.149 | ff_cold, ss_cold |
-| vdg_hv_1800 | pa_1800.vdg_hv_max_v | at most 5.5 V | 4.01 | ff_cold |
-| vpair_lv_900 | pa_900.vpair_lv_max_v | at most 1.98 V | 1.965 | ff_cold |
-| pdc_1800 | pa_1800.pdc_total_mw | at most 200 mW at tt | 132.6 | tt |
-| input_loop_stability | input_loop.phase_margin_deg | at least 45 deg | 84.3 | ss_cold |
-| input_startup | startup.settle_ns | at most 1000 ns | 140 | ss_cold |
-| model_900 | model.pout_error_900_db | at most 1 dB at tt | 0.314 | tt |
-| model_1800 | model.pout_error_1800_db | at most 1 dB at tt | 0.019 | tt |
-| vpair_lv_high_drive | pa_drive_range.vpair_lv_max_v | at most 1.98 V | 1.966 | ff_cold |
-| pout_1800_low_drive | pa_drive_range.pout_1800_low_dbm | at least 13 dBm at -3 dBm in | 13.63 | ss_hot |
-| technique_900 | technique.gain_900_pts | at least 3 points at tt | 3.45 | tt |
-| zvs_900 | pa_900.von_ratio | at most 0.25 at tt | 0.638, unmet | tt |
-| zvs_1800 | pa_1800.von_ratio | at most 0.25 at tt | 0.994, unmet | tt |
-| vdg_hv_vswr | pa_vswr.vdg_hv_max_v | at most 5.5 V at ff_cold | 5.06 | ff_cold |
-| vpair_lv_vswr | pa_vswr.vpair_lv_max_v | at most 1.98 V at ff_cold | 1.968 | ff_cold |
-| h2_900 | pa_900.h2_dbc | at most -30 dBc | -15.4, unmet | ff_cold |
-| h3_900 | pa_900.h3_dbc | at most -30 dBc | -31.8 | ff_cold |
-| h2_1800 | pa_1800.h2_dbc | at most -30 dBc | -32.0 | ff_cold |
-| h3_1800 | pa_1800.h3_dbc | at most -30 dBc | -34.2 | ss_cold |
+| shunt_ratio | shunt_cap.ratio | 1.8 to 2.2 | 2.149 | ss_cold |
+| vdg_hv_1800 | pa_1800.vdg_hv_max_v | at most 5.5 V | 3.90 | ff_cold |
+| vpair_lv_900 | pa_900.vpair_lv_max_v | at most 1.98 V | 1.966 | ff_cold |
+| pdc_1800 | pa_1800.pdc_total_mw | at most 200 mW at tt | 133.3 | tt |
+| input_loop_stability | input_loop.phase_margin_deg | at least 45 deg | 84.3 | |
+| input_startup | startup.settle_ns | at most 1000 ns | 140 | |
+| model_900 | model.pout_error_900_db | at most 1 dB at tt | 0.348 | tt |
+| model_1800 | model.pout_error_1800_db | at most 1 dB at tt | 0.010 | tt |
+| technique_900 | technique.gain_900_pts | at least 3 points at tt | 3.47 | tt |
+| zvs_900, zvs_1800 | pa_900.von_ratio, pa_1800.von_ratio | at most 0.25 at tt | 0.631 and 0.987, unmet | tt |
+| h2_900 | pa_900.h2_dbc | at most -30 dBc | -15.3, unmet | ff_cold |
+| h3_900, h2_1800, h3_1800 | pa_900.h3_dbc, pa_1800.h2_dbc, pa_1800.h3_dbc | at most -30 dBc | -32.4, -33.3, -33.7 | |
+| pout_900_low_drive | pa_drive_range.pout_900_low_dbm | at least 14 dBm at -3 dBm in | 13.97, unmet | ss_hot |
+| vpair_lv_sequence | pa_sequence.vpair_lv_max_v | at most 1.98 V | 2.289, unmet | ff_cold |
+| vdg_hv_vswr | pa_vswr.vdg_hv_max_v | at most 5.5 V at ff_cold | 4.90 | ff_cold |
+| vpair_lv_vswr | pa_vswr.vpair_lv_max_v | at most 1.98 V at ff_cold | 1.992, unmet | ff_cold |
+| vpair_lv_drive_stop | pa_stop.vpair_lv_max_v | at most 1.98 V | 1.967 | ff_cold |
+| reg_loop_stability | reg_loop.phase_margin_deg | at least 45 deg | 60.3 | ss_cold |
+| pctl_range_900, pctl_range_1800 | pctl_900.range_db, pctl_1800.range_db | at least 28 dB at tt | 28.11 and 28.52 | tt |
+| pctl_step_900, pctl_step_1800 | pctl_900.min_step_db, pctl_1800.min_step_db | above 0 at tt | 1.54 and 1.43 | tt |
+| dac_monotonic | ramp_dac.min_step_lsb | at least 0.1 LSB, 8 samples | 0.553 | tt |
+| dac_settle, dac_current | ramp_dac.settle_ns, ramp_dac.idd_max_ua | at most 38 ns and 200 uA | 29.7 and 157.6 | ss_hot, ff_cold |
+| burst_hold_900, burst_hold_1800 | burst_900.pout_hold_dbm, burst_1800.pout_hold_dbm | within 1 dB of pa_900 and pa_1800 at tt | 15.92 and 15.63 | tt |
+| burst_en_on, burst_en_off (both bands) | burst_*.en_on_supply_v, en_off_supply_v | at most 0.1 V at tt | 0.0003 and 0.0176 | tt |
+| burst_vpair_lv (both bands) | burst_*.vpair_lv_max_v | at most 1.98 V at tt | 1.906 | tt |
 
-
-
-The datasheet lists every row. All are met except zvs_900, zvs_1800 and h2_900, which stand in `signoff/pending` with their figures. The switching rows ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 ohm (900 MHz) and 7.8 ohm (1.8 GHz) for the extracted shunt capacitance (4.79 and 2.42 pF at tt, with an ideal choke), and every network that met the zvs rows lost the Pout rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" in `doc/failures/` has the four attempts, the last in the region of turn-on at zero voltage without zero slope.
+The datasheet lists every row. The unmet rows stand in `signoff/pending` with their figures and reasons. Four of them were met before the regulator came into the path: the pass device's drop takes 0.044 dB of Pout at 900 MHz at ss_hot, where the harmonic notches had left 0.025 dB, and two of the regulator's nodes see over 1.98 V through the supply ramps and into a mismatched load at ff_cold (failure note "The regulator in the path cost four rows that were met"). The switching rows ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 ohm (900 MHz) and 7.8 ohm (1.8 GHz) for the extracted shunt capacitance (4.79 and 2.42 pF at tt, with an ideal choke), and every network that met the zvs rows lost the Pout rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" in `doc/failures/` has the four attempts.
 
 The harmonic rows ask for at most -30 dBc at the second and third harmonic in both bands. c2_switch holds three of them: lnotch with Csw notches 3.6 GHz with M4 on, and the trap across M4 puts a zero near 2.7 GHz with M4 off. They cost 0.23 dB of Pout at 900 MHz and 0.43 dB at 1.8 GHz at ss_hot (`signoff run signoff/eskdualbandpa.toml` at commit 45f0275 against the same at commit 3d1c15e). The low band's second harmonic falls on the high band's carrier, and every network tried that lowers it costs more Pout at 900 MHz than the stage has. The failure note "The low band's second harmonic costs more Pout at 900 MHz than the stage has" gives the five attempts. You must filter the harmonics off the chip, the 900 MHz band's second above all.
 
-`signoff/pending` also lists one aim of the project's own, vpair_margin_ff_cold. Every 1.8 V pair should stay at or below 1.95 V at ff_cold, and the worst are 1.961 to 1.971 V, under the specification's 1.98 V. The failure note on the driver's inner nodes explains why.
+`signoff/pending` also lists aims and parts of the project's own: the 1.95 V aim for every 1.8 V pair at ff_cold, the wiring run and the Pout margin at ss_hot, the level table's calibration, and the power-up run of `make modes`.
 
-`signoff run signoff/pa_core.toml` ends SIGNOFF PASS (in the clean-clone `.ci/run` at commit be8a23a), with zero DRC errors, an LVS match and the shunt ratio of the extracted core alone (1.870 to 2.149).
+`signoff run signoff/pa_core.toml` ends SIGNOFF PASS, with zero DRC errors, an LVS match and the shunt ratio of the extracted core alone (1.870 to 2.149).
 
 ### Wiring resistance
 
@@ -156,14 +160,16 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | folder | contents |
 |---|---|
-| cells | one SPICE subcircuit per block, and the top level |
+| cells | one SPICE subcircuit per analog block, and the analog top level |
+| rtl | ramp_ctrl and its generated level table |
 | layout | the Magic script of pa_core |
 | benches | the ngspice decks, the shared fixture, the model's block decks, and the generated stress probes and technique top level |
 | model | the real-number model, its runner and its self-checking testbench |
 | scripts | Pout and switching measurement, the technique figure, the model bench and sweep, sizing and network search, finger merge, the wiring run from the RC extraction, the area estimate, crossings, plots and datasheet curves |
-| signoff | the configurations of the whole circuit and of pa_core, their locked limits, and the open items |
+| signoff | the configurations of the whole circuit, its bursts and pa_core, the locked limits, and the open items |
 | crossings | the configuration and decks of the crossings outside CI |
-| tests | pytest tests of the scripts, the cases they read, and the planted faults |
+| modes | the configuration and decks of the mode changes and the Pout-against-code run, outside CI |
+| tests | pytest tests of the scripts, ramp_ctrl's testbench, the cases they read, and the planted faults |
 | doc | the datasheet, the review table, the failure notes, the crossings and the plots |
 
 | bench | judges |
@@ -178,22 +184,31 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | pa_vswr | the whole circuit into a VSWR 3 load at eight phases in both bands, with stress at the fast corner and the lowest Pout |
 | model | the model against the whole circuit, with pa_core, output_network, c2_switch, bias_buffer and pa_driver simulated for its parameters |
 | pa_switching | no row, it gives the datasheet's idle currents and switching times |
+| reg_loop | supply_reg's loop broken at its feedback node at levels 0 and 14 with no carrier, and two code steps with the stage switching |
+| pctl_900, pctl_1800 | the whole circuit with the code stepped down through levels 15, 10, 5 and 0 |
+| ramp_dac | the DAC alone, every code at DC, its settling and its current |
+| burst_900, burst_1800 | the whole circuit with ramp_ctrl in d_cosim, one burst at level 15 with the fastest ramp |
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make sim` | builds the extraction, runs pa_900 and pa_1800 at tt and prints their figures |
-| `make test` | regenerates the stress probes and the technique top level, runs the pytest tests and the model's testbench, draws and extracts pa_core, then `signoff run` on each configuration in `signoff/` |
+| `make test` | regenerates the stress probes and the technique top level, runs the pytest tests, the model's testbench and ramp_ctrl's testbench, compiles ramp_ctrl for d_cosim, draws and extracts pa_core, then `signoff run` on each configuration in `signoff/` |
 | `make model-test` | builds and runs the model's testbench in Verilator |
 | `make layout`, `make extract` | builds `build/layout/pa_core.gds` with the strap report, then the extraction and its merged netlist |
-| `make wires` | runs pa_900 and pa_1800 at ss_hot with and without pa_core's strap resistances |
+| `make wires` | solves Magic's RC extraction of pa_core at DC per net and runs pa_900 and pa_1800 at ss_hot with and without those resistances |
+| `make rtl-test` | runs ramp_ctrl's self-checking testbench in Icarus on every case in `tests/cases/` |
+| `make rtl-cosim` | compiles ramp_ctrl for d_cosim, which the burst benches need |
+| `make modes` | runs the mode changes of `modes/modes.toml` once |
+| `make bursts` | runs the burst benches at ss_hot, ss_cold and ff_cold |
+| `make levels` | runs Pout against the code at tt and writes the level table from it |
 | `make sweep` | runs the model bench at every corner and the model over supply and input level into `build/sweep/` |
 | `make datasheet` | after `make sweep`, simulates the transistor points and redraws the datasheet's curves in `doc/` |
 | `make sizing` | characterises the stack and reports the network and the whole circuit on the extracted core (`scripts/classe.py`, whose `--tune` searches the network) |
 | `make crossings` | runs the crossings and rewrites `doc/crossings.md` |
 
-`.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`. Where pip refuses to install into the system's python3 (Debian's externally managed Python), it installs pytest and NumPy into a virtual environment under `build/venv` and puts it first on PATH for the rest of the run. Two clean clones at commit dbef6c1 were run with an empty HOME. With the usual PATH, whose python3 is a pyenv Python that pip installs into, `.ci/run` took 604 s on 8 cores, of which `make test` took 599 s. With only the system's python3 on PATH (`env -i PATH=/usr/local/bin:/usr/bin:/bin`), pip refused, the run built `build/venv` and took 538 s, of which `make test` took 524 s. Both ended SIGNOFF OPEN for eskdualbandpa, with only zvs_900 and zvs_1800 open, and SIGNOFF PASS for pa_core. With the harmonic rows and pa_vswr added, a clean clone at commit f86e47f with an empty HOME and the usual PATH ran `.ci/run` in 456 s, of which `make test` took 452 s. It ended SIGNOFF OPEN for eskdualbandpa, with zvs_900, zvs_1800 and the four harmonic rows open, and SIGNOFF PASS for pa_core. With the harmonic notches, a clean clone at commit be8a23a with an empty HOME and the usual PATH ran `.ci/run` in 522 s, of which `make test` took 518 s. It ended SIGNOFF OPEN for eskdualbandpa, with zvs_900, zvs_1800 and h2_900 open, and SIGNOFF PASS for pa_core.
+`.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`, which runs the three configurations side by side. Where pip refuses to install into the system's python3 (Debian's externally managed Python), it installs pytest and NumPy into a virtual environment under `build/venv` and puts it first on PATH for the rest of the run. Two clean clones at commit dbef6c1 were run with an empty HOME. With the usual PATH, whose python3 is a pyenv Python that pip installs into, `.ci/run` took 604 s on 8 cores, of which `make test` took 599 s. With only the system's python3 on PATH (`env -i PATH=/usr/local/bin:/usr/bin:/bin`), pip refused, the run built `build/venv` and took 538 s, of which `make test` took 524 s. Both ended SIGNOFF OPEN for eskdualbandpa, with only zvs_900 and zvs_1800 open, and SIGNOFF PASS for pa_core. With the harmonic rows and pa_vswr added, a clean clone at commit f86e47f with an empty HOME and the usual PATH ran `.ci/run` in 456 s, of which `make test` took 452 s. It ended SIGNOFF OPEN for eskdualbandpa, with zvs_900, zvs_1800 and the four harmonic rows open, and SIGNOFF PASS for pa_core. With the harmonic notches, a clean clone at commit be8a23a with an empty HOME and the usual PATH ran `.ci/run` in 522 s, of which `make test` took 518 s. It ended SIGNOFF OPEN for eskdualbandpa, with zvs_900, zvs_1800 and h2_900 open, and SIGNOFF PASS for pa_core. With supply_reg, ramp_dac and ramp_ctrl in, a clean clone at commit c3ce146 with an empty HOME and the usual PATH ran `.ci/run` in 1154 s (19 minutes), of which `make test` took 1150 s, and the three configurations ran side by side on 8 cores. It ended SIGNOFF OPEN for eskdualbandpa, with zvs_900, zvs_1800, h2_900, pout_900, pout_900_low_drive, vpair_lv_sequence and vpair_lv_vswr open, SIGNOFF PASS for eskdualbandpa_burst, and SIGNOFF PASS for pa_core. burst_1800 at tt is the longest run, 18 minutes of one core in an earlier run at commit 1aa4378, and one pa_1800 record of the new top level took 46 s at tt and 42 s at ss_hot against 34 s at ss_hot before.
 
 `signoff run signoff/eskdualbandpa.toml --release` at commit 48c2a4e ends with the line below, because zvs_900 and zvs_1800 stand open and a release admits no open item unless its row carries an out_of_reach record:
 

@@ -1,6 +1,6 @@
 # eskdualbandpa datasheet
 
-eskdualbandpa is a dual-band Class-E driver amplifier for 900 MHz and 1.8 GHz, delivered as hard IP on SKY130. It turns a 0 dBm sine from 50 ohm into at least 14 dBm (900 MHz) or 13 dBm (1.8 GHz) into a 50 ohm load. One cascode power stage serves both bands. You select the band with a static pin, and two g5v0d10v5 switches on the chip retune the stage. M3 switches C3 into the drain's shunt capacitance for 900 MHz, and M4 switches Csw into the load network for 1.8 GHz. A notch coil in series with Csw and a trap across M4 hold the third harmonic at 900 MHz and the second and third at 1.8 GHz under -30 dBc.
+eskdualbandpa is a dual-band Class-E driver amplifier for 900 MHz and 1.8 GHz, delivered as hard IP on SKY130. It turns a 0 dBm sine from 50 ohm into at least 14 dBm (900 MHz) or 13 dBm (1.8 GHz) into a 50 ohm load. One cascode power stage serves both bands. The burst sequencer sets the band at the start of each burst, and two g5v0d10v5 switches on the chip retune the stage. Its output power is set in 16 levels of 2 dB by a regulated supply, which the sequencer ramps up and down with each burst. M3 switches C3 into the drain's shunt capacitance for 900 MHz, and M4 switches Csw into the load network for 1.8 GHz. A notch coil in series with Csw and a trap across M4 hold the third harmonic at 900 MHz and the second and third at 1.8 GHz under -30 dBc.
 
 ```
           vdd                               vddpa
@@ -17,7 +17,7 @@ rfin --[bias_buffer]--x--[pa_driver]--g1--+  choke 13.8 nH
                                          C3 + M3 g5v0d10v5
 ```
 
-pa_core is drawn and extracted. The other blocks and the coils are schematic, and the coils (Q = 10) sit off the drawn core. Unless a section says otherwise, every figure below comes from `signoff run signoff/eskdualbandpa.toml` at commit 45f0275, with pa_core from its extraction and the other blocks from their schematics.
+pa_core is drawn and extracted. The other blocks and the coils are schematic, and the coils (Q = 10) sit off the drawn core. Unless a section says otherwise, every figure below comes from `signoff run signoff/eskdualbandpa.toml` at commit 1aa4378, with pa_core from its extraction, the other blocks from their schematics, and the regulator at level 15 in the path. Sections that name commit 45f0275 were not rerun with the regulator.
 
 ## Ports
 
@@ -75,12 +75,12 @@ The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C)
 
 | corner | Pout, 900 MHz | drain efficiency, 900 MHz | Pout, 1.8 GHz | drain efficiency, 1.8 GHz |
 |---|---|---|---|---|
-| tt | 15.94 dBm | 43.5% | 15.61 dBm | 38.1% |
-| ss_hot | 14.03 dBm | 37.0% | 13.69 dBm | 31.3% |
-| ss_cold | 15.04 dBm | 44.9% | 14.89 dBm | 38.4% |
-| ff_cold | 17.72 dBm | 50.1% | 16.59 dBm | 43.1% |
+| tt | 15.91 dBm | 42.7% | 15.62 dBm | 38.0% |
+| ss_hot | 13.98 dBm | 36.2% | 13.69 dBm | 31.3% |
+| ss_cold | 15.01 dBm | 44.0% | 14.89 dBm | 38.4% |
+| ff_cold | 17.68 dBm | 49.3% | 16.60 dBm | 43.3% |
 
-The total DC power at tt is 109.1 mW at 900 MHz and 132.6 mW at 1.8 GHz. Four mismatch samples at tt give 15.93 to 15.95 dBm at 900 MHz and 15.57 to 15.63 dBm at 1.8 GHz. These figures come from `signoff run signoff/eskdualbandpa.toml` at commit 45f0275.
+The total DC power at tt is 110.3 mW at 900 MHz and 133.3 mW at 1.8 GHz. Four mismatch samples at tt give down to 15.90 dBm at 900 MHz and 15.58 dBm at 1.8 GHz. These figures come from `signoff run signoff/eskdualbandpa.toml` at commit 1aa4378, with the regulator at level 15 in the path.
 
 ### Load network
 
@@ -100,14 +100,14 @@ The coils are lumped and off the drawn core, with Q = 10 at the band's carrier. 
 
 ### Harmonics
 
-c2_switch notches the high band's second harmonic (lnotch with Csw, 3.6 GHz with M4 on) and the low band's third (the trap across M4, a zero of the branch near 2.7 GHz with M4 off). Nothing notches the low band's second harmonic, which falls on the high band's carrier. Each figure is the harmonic of v(rfout) at the 50 ohm load against the carrier, over the last ten cycles, from `signoff run signoff/eskdualbandpa.toml` at commit 45f0275.
+c2_switch notches the high band's second harmonic (lnotch with Csw, 3.6 GHz with M4 on) and the low band's third (the trap across M4, a zero of the branch near 2.7 GHz with M4 off). Nothing notches the low band's second harmonic, which falls on the high band's carrier. Each figure is the harmonic of v(rfout) at the 50 ohm load against the carrier, over the last ten cycles, from `signoff run signoff/eskdualbandpa.toml` at commit 1aa4378.
 
 | corner | 2nd, 900 MHz | 3rd, 900 MHz | 2nd, 1.8 GHz | 3rd, 1.8 GHz |
 |---|---|---|---|---|
-| tt | -15.9 dBc | -40.3 dBc | -41.4 dBc | -35.8 dBc |
-| ss_hot | -18.0 dBc | -33.6 dBc | -45.8 dBc | -34.6 dBc |
-| ss_cold | -17.6 dBc | -33.4 dBc | -48.9 dBc | -34.2 dBc |
-| ff_cold | -15.4 dBc | -31.8 dBc | -32.0 dBc | -36.9 dBc |
+| tt | -15.7 dBc | -39.6 dBc | -42.8 dBc | -35.4 dBc |
+| ss_hot | -17.9 dBc | -33.1 dBc | -44.3 dBc | -34.1 dBc |
+| ss_cold | -17.4 dBc | -32.8 dBc | -47.2 dBc | -33.7 dBc |
+| ff_cold | -15.3 dBc | -32.4 dBc | -33.3 dBc | -36.4 dBc |
 
 M4's drain n4 stays between 0.99 and 1.96 V at ff_cold with M4 off at 900 MHz, so its junction stays reverse-biased and its channel off, and between -0.06 and 0.06 V with M4 on at 1.8 GHz (m4_drain_min_v and m4_drain_max_v of pa_900 and pa_1800). You must filter every harmonic off the chip before an antenna, and the second harmonic of the 900 MHz band most of all.
 
@@ -158,11 +158,19 @@ Eight mismatch samples at tt keep the smallest step between 0.553 and 0.940 LSB,
 
 ### Burst
 
-burst_900 and burst_1800 run ramp_ctrl in d_cosim (Icarus) with the whole circuit: one burst at level 15 with one clock cycle a step, from the DC point in its own band, tx_on from 30 ns to 1 us, in a 2.05 us record. BURST_SOURCE
+burst_900 and burst_1800 run ramp_ctrl in d_cosim (Icarus) with the whole circuit: one burst at level 15 with one clock cycle a step, from the DC point in its own band, tx_on from 30 ns to 1 us, in a 2.05 us record. `signoff run signoff/eskdualbandpa.toml` at commit 1aa4378, before the burst benches moved to `signoff/eskdualbandpa_burst.toml`:
 
 | figure | 900 MHz | 1.8 GHz |
 |---|---|---|
-BURST_ROWS
+| Pout over the last ten cycles of the hold | 15.92 dBm | 15.63 dBm |
+| static level 15 (pa_900 and pa_1800 at tt) | 15.91 dBm | 15.62 dBm |
+| vddpa_reg where en_pa rises | 0.2 mV | 0.3 mV |
+| vddpa_reg where en_pa falls | 17.6 mV | 8.3 mV |
+| lag of vddpa_reg behind the code's target at half its hold value | 12.4 ns | 12.7 ns |
+| M2's drain-gate, peak | 2.02 V | 3.80 V |
+| worst 1.8 V pair | 1.906 V | 1.894 V |
+
+The burst at 1.8 GHz took 18 minutes of one core at tt, and the one at 900 MHz 12 minutes. The other corners run outside CI (`make bursts`), and they were not run for this version.
 
 ### Mode changes
 
@@ -178,61 +186,71 @@ These runs use the burst's fixture at 900 MHz and run once, outside CI (`make mo
 
 ## Specification
 
-Every row of the specification and every row of the project's own is met at every corner it names, except the two switching-point rows and the second harmonic at 900 MHz. The limits and corners are in `signoff/eskdualbandpa.limits.toml`, and the project's rows in `signoff/eskdualbandpa.toml`.
+Every row of the specification and every row of the project's own is met at every corner it names, except those listed as unmet below, which stand in signoff/pending. The limits and corners are in `signoff/eskdualbandpa.limits.toml`, and the project's rows in `signoff/eskdualbandpa.toml` and `signoff/eskdualbandpa_burst.toml`. Every figure comes from `signoff run signoff/eskdualbandpa.toml` at commit 1aa4378, with the regulator at level 15 in the path.
 
 | parameter | condition | limit | typical (tt) | worst (corner) |
 |---|---|---|---|---|
-| output power, 900 MHz | 0 dBm in | at least 14 dBm | 15.94 dBm | 14.03 dBm (ss_hot) |
-| output power, 1.8 GHz | 0 dBm in | at least 13 dBm | 15.61 dBm | 13.69 dBm (ss_hot) |
-| drain efficiency, 900 MHz | 0 dBm in | at least 30% | 43.5% | 37.0% (ss_hot) |
-| drain efficiency, 1.8 GHz | 0 dBm in | at least 20% | 38.1% | 31.3% (ss_hot) |
-| drain efficiency, 1.8 GHz, stretch | tt | at least 30% | 38.1% | |
+| output power, 900 MHz | 0 dBm in | at least 14 dBm | 15.91 dBm | 13.98 dBm (ss_hot), unmet |
+| output power, 1.8 GHz | 0 dBm in | at least 13 dBm | 15.62 dBm | 13.69 dBm (ss_hot) |
+| drain efficiency, 900 MHz | 0 dBm in | at least 30% | 42.7% | 36.2% (ss_hot) |
+| drain efficiency, 1.8 GHz | 0 dBm in | at least 20% | 38.0% | 31.3% (ss_hot) |
+| drain efficiency, 1.8 GHz, stretch | tt | at least 30% | 38.0% | |
 | shunt capacitance ratio, C_sh,L over C_sh,H | drain over its swing in each band | 1.8 to 2.2 | 1.973 | 1.870 (ff_cold), 2.149 (ss_cold) |
-| shunt capacitance ratio under mismatch | 16 samples at tt | 1.8 to 2.2 | 1.9732 to 1.9737 | |
-| drain-gate peak, g5v0d10v5, 900 MHz | 1.89 V at ff_cold | at most 5.5 V | 2.58 V | 2.91 V (ff_cold) |
-| drain-gate peak, g5v0d10v5, 1.8 GHz | same | at most 5.5 V | 3.42 V | 4.01 V (ff_cold) |
-| peak across any pair of a 1.8 V device, 900 MHz | same | at most 1.98 V | 1.877 V | 1.965 V (ff_cold) |
-| peak across any pair of a 1.8 V device, 1.8 GHz | same | at most 1.98 V | 1.873 V | 1.962 V (ff_cold) |
-| total DC power, 900 MHz | tt | at most 200 mW | 109.1 mW | |
-| total DC power, 1.8 GHz | tt | at most 200 mW | 132.6 mW | |
+| shunt capacitance ratio under mismatch | 16 samples at tt | 1.8 to 2.2 | 1.973 | |
+| drain-gate peak, g5v0d10v5, 900 MHz | 1.89 V at ff_cold | at most 5.5 V | 2.44 V | 2.76 V (ff_cold) |
+| drain-gate peak, g5v0d10v5, 1.8 GHz | same | at most 5.5 V | 3.39 V | 3.90 V (ff_cold) |
+| peak across any pair of a 1.8 V device, 900 MHz | same | at most 1.98 V | 1.878 V | 1.966 V (ff_cold) |
+| peak across any pair of a 1.8 V device, 1.8 GHz | same | at most 1.98 V | 1.868 V | 1.958 V (ff_cold) |
+| total DC power, 900 MHz | tt | at most 200 mW | 110.3 mW | |
+| total DC power, 1.8 GHz | tt | at most 200 mW | 133.3 mW | |
 | phase margin of the input loop | loaded by the driver | at least 45 deg | 92.4 deg | 84.3 deg (ss_cold) |
 | start-up of the self-biased input | after the supply ramp | at most 1000 ns | 14 ns | 140 ns (ss_cold) |
-| model Pout against the transistors, 900 MHz | tt | at most 1 dB | 0.31 dB | |
-| model Pout against the transistors, 1.8 GHz | tt | at most 1 dB | 0.02 dB | |
-| output power at -3 dBm in, 900 MHz | ss_hot and ss_cold | at least 14 dBm | | 14.02 dBm (ss_hot) |
-| output power at -3 dBm in, 1.8 GHz | ss_hot and ss_cold | at least 13 dBm | | 13.63 dBm (ss_hot) |
-| drain-gate peak at +3 dBm in | both bands, ff_cold | at most 5.5 V | | 4.02 V (ff_cold) |
-| peak across a 1.8 V pair at +3 dBm in | both bands, ff_cold | at most 1.98 V | | 1.966 V (ff_cold) |
-| drain-gate peak through a drive stop and en falling | eight phases each, 1.8 GHz | at most 5.5 V | 3.70 V | 4.36 V (ff_cold) |
-| peak across a 1.8 V pair, same | same | at most 1.98 V | 1.888 V | 1.971 V (ff_cold) |
-| drain-gate peak through supply ramps and en under the carrier | ramps of 100 ns and 10 us | at most 5.5 V | 2.67 V | 3.32 V (ff_cold) |
-| peak across a 1.8 V pair, same | same | at most 1.98 V | 1.872 V | 1.961 V (ff_cold) |
-| efficiency gained by M3's right state, 900 MHz | tt | at least 3 points | 3.45 points | |
-| efficiency gained by M3's right state, 1.8 GHz | tt | at least 3 points | 19.7 points | |
-| switching point, 900 MHz (von_ratio) | tt | at most 0.25 | 0.638, unmet | |
-| switching point, 1.8 GHz (von_ratio) | tt | at most 0.25 | 0.994, unmet | |
-| drain-gate peak into a VSWR of 3 | eight phases, both bands, ff_cold | at most 5.5 V | | 5.06 V (ff_cold) |
-| peak across a 1.8 V pair, same | same | at most 1.98 V | | 1.968 V (ff_cold) |
-| 2nd harmonic, 900 MHz | every corner | at most -30 dBc | -15.9 dBc, unmet | -15.4 dBc (ff_cold) |
-| 3rd harmonic, 900 MHz | every corner | at most -30 dBc | -40.3 dBc | -31.8 dBc (ff_cold) |
-| 2nd harmonic, 1.8 GHz | every corner | at most -30 dBc | -41.4 dBc | -32.0 dBc (ff_cold) |
-| 3rd harmonic, 1.8 GHz | every corner | at most -30 dBc | -35.8 dBc | -34.2 dBc (ss_cold) |
+| model Pout against the transistors, 900 MHz | tt | at most 1 dB | 0.35 dB | |
+| model Pout against the transistors, 1.8 GHz | tt | at most 1 dB | 0.01 dB | |
+| output power at -3 dBm in, 900 MHz | ss_hot and ss_cold | at least 14 dBm | | 13.97 dBm (ss_hot), unmet |
+| output power at -3 dBm in, 1.8 GHz | ss_hot and ss_cold | at least 13 dBm | | 13.62 dBm (ss_hot) |
+| drain-gate peak at +3 dBm in | both bands, ff_cold | at most 5.5 V | | 3.92 V (ff_cold) |
+| peak across a 1.8 V pair at +3 dBm in | both bands, ff_cold | at most 1.98 V | | 1.967 V (ff_cold) |
+| drain-gate peak through a drive stop and en_pa falling | eight phases each, 1.8 GHz | at most 5.5 V | 4.02 V | 4.31 V (ff_cold) |
+| peak across a 1.8 V pair, same | same | at most 1.98 V | 1.880 V | 1.967 V (ff_cold) |
+| drain-gate peak through supply ramps and en_pa under the carrier | ramps of 100 ns and 10 us | at most 5.5 V | 3.15 V | 3.65 V (ff_cold) |
+| peak across a 1.8 V pair, same | same | at most 1.98 V | 2.144 V, unmet | 2.289 V (ff_cold), unmet |
+| efficiency gained by M3's right state, 900 MHz | tt | at least 3 points | 3.47 points | |
+| efficiency gained by M3's right state, 1.8 GHz | tt | at least 3 points | 19.5 points | |
+| switching point, 900 MHz (von_ratio) | tt | at most 0.25 | 0.631, unmet | |
+| switching point, 1.8 GHz (von_ratio) | tt | at most 0.25 | 0.987, unmet | |
+| drain-gate peak into a VSWR of 3 | eight phases, both bands, ff_cold | at most 5.5 V | | 4.90 V (ff_cold) |
+| peak across a 1.8 V pair, same | same | at most 1.98 V | | 1.992 V (ff_cold), unmet |
+| 2nd harmonic, 900 MHz | every corner | at most -30 dBc | -15.7 dBc, unmet | -15.3 dBc (ff_cold) |
+| 3rd harmonic, 900 MHz | every corner | at most -30 dBc | -39.6 dBc | -32.4 dBc (ff_cold) |
+| 2nd harmonic, 1.8 GHz | every corner | at most -30 dBc | -42.8 dBc | -33.3 dBc (ff_cold) |
+| 3rd harmonic, 1.8 GHz | every corner | at most -30 dBc | -35.4 dBc | -33.7 dBc (ss_cold) |
+| phase margin of the regulator | levels 0 and 14, no carrier | at least 45 deg | 63.6 deg | 60.3 deg (ss_cold) |
+| Pout from level 15 to level 0 | tt | at least 28 dB | 28.11 dB (900 MHz), 28.52 dB (1.8 GHz) | |
+| smallest fall of Pout per level, levels 15, 10, 5, 0 | tt | above 0 | 1.54 dB (900 MHz), 1.43 dB (1.8 GHz) | |
+| DAC's smallest step | 8 mismatch samples at tt | at least 0.1 LSB | 0.915 LSB | 0.553 LSB (sample) |
+| DAC's settling after a ramp step | 1 pF and 200 kohm | at most 38 ns | 25.4 ns | 29.7 ns (ss_hot) |
+| DAC's current from vdd | worst code | at most 200 uA | 126 uA | 158 uA (ff_cold) |
+| burst hold Pout | level 15, tt | within 1 dB of the static figure | 15.92 dBm (900 MHz), 15.63 dBm (1.8 GHz) | |
+| vddpa_reg at en_pa's edges | tt | at most 0.1 V | 17.6 mV worst | |
+| stress through the burst | tt | 5.5 V and 1.98 V | 3.80 V and 1.906 V | |
 
-The switching-point rows ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 and 7.8 ohm for the extracted shunt capacitance, and every network that met these rows lost the output-power rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" has the four attempts, and both rows stand in signoff/pending with their figures. Three harmonic rows are met. The second harmonic at 900 MHz is unmet: every network tried that lowers it costs more Pout at 900 MHz at ss_hot than the stage has (failure note "The low band's second harmonic costs more Pout at 900 MHz than the stage has"). Every figure in the table comes from `signoff run signoff/eskdualbandpa.toml` at commit 45f0275, except the shunt ratio, input loop and start-up rows, whose blocks did not change and whose figures that run repeated.
+The switching-point rows ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 and 7.8 ohm for the extracted shunt capacitance, and every network that met these rows lost the output-power rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" has the four attempts. Three harmonic rows are met. The second harmonic at 900 MHz is unmet: every network tried that lowers it costs more Pout at 900 MHz at ss_hot than the stage has (failure note "The low band's second harmonic costs more Pout at 900 MHz than the stage has"). The regulator's pass device costs 0.044 dB at 900 MHz at ss_hot, which takes both 900 MHz output-power rows at ss_hot under 14 dBm, and two of its nodes exceed 1.98 V through the supply ramps and into the mismatched load (failure note "The regulator in the path cost four rows that were met").
 
 ## Limits of use
 
-These are the largest stresses that the benches found, each at its worst corner. They are not breakdown ratings. Beyond them the terminal voltages have not been simulated.
+These are the largest stresses that the benches found at commit 1aa4378, each at its worst corner. They are not breakdown ratings. Beyond them the terminal voltages have not been simulated.
 
 | condition | peak drain-gate, g5v0d10v5 (limit 5.5 V) | peak pair, 1.8 V devices (limit 1.98 V) | bench |
 |---|---|---|---|
-| +3 dBm input, both bands | 4.02 V (ff_cold) | 1.966 V (ff_cold) | pa_drive_range |
+| +3 dBm input, both bands | 3.92 V (ff_cold) | 1.967 V (ff_cold) | pa_drive_range |
 | wrong band setting, 0 dBm | 4.22 V (ff_cold) | 1.959 V (ff_cold) | crossings, see doc/crossings.md (before the harmonic notches, not rerun) |
-| vdd ramps of 100 ns and 10 us with vddpa present, en toggled under the carrier | 3.32 V (ff_cold) | 1.961 V (ff_cold) | pa_sequence |
-| drive stopped or en falling at any phase, 1.8 GHz | 4.36 V (ff_cold) | 1.971 V (ff_cold) | pa_stop |
-| load at a VSWR of 3, eight phases, both bands, 0 dBm | 5.06 V (ff_cold) | 1.968 V (ff_cold) | pa_vswr |
+| vdd ramps of 100 ns and 10 us with vddpa present, en_pa toggled under the carrier | 3.65 V (ff_cold) | 2.289 V (ff_cold), over the limit | pa_sequence |
+| drive stopped or en_pa falling at any phase, 1.8 GHz, level 15 | 4.31 V (ff_cold) | 1.967 V (ff_cold) | pa_stop |
+| load at a VSWR of 3, eight phases, both bands, 0 dBm | 4.90 V (ff_cold) | 1.992 V (ff_cold), over the limit | pa_vswr |
+| one burst at level 15, fastest ramp | 3.80 V (tt) | 1.906 V (tt) | burst_900, burst_1800 |
 
-Into a load at a VSWR of 3 the stage keeps running at every phase. Pout into the load's resistance spans 14.7 to 17.7 dBm at 900 MHz and 13.3 to 18.0 dBm at 1.8 GHz at ff_cold (pa_vswr in `signoff run` at commit 45f0275; tt was not rerun on this network). The lowest figure falls where the load is 30 + j40 ohm at 1.8 GHz. The load is a resistor in series with a lumped coil (Q = 30) or with MIM capacitors behind the 1 nH output bondwire. No row bounds Pout into a mismatched load.
+Into a load at a VSWR of 3 the stage keeps running at every phase. Pout into the load's resistance spans 14.7 to 17.7 dBm at 900 MHz and 13.3 to 18.0 dBm at 1.8 GHz at ff_cold (pa_vswr in `signoff run` at commit 45f0275, before the regulator; tt was not rerun on this network). The lowest figure falls where the load is 30 + j40 ohm at 1.8 GHz. The load is a resistor in series with a lumped coil (Q = 30) or with MIM capacitors behind the 1 nH output bondwire. No row bounds Pout into a mismatched load.
 
 Keep the input at or below +3 dBm, because the input level above that is not simulated. Below -3 dBm the output is not held to the specification. The driver keeps switching g1 rail to rail down to the threshold that the model bench finds (at tt -24.5 dBm at 900 MHz and -15.0 dBm at 1.8 GHz, and at worst -6.6 dBm at 1.8 GHz and ss_cold, from `make sweep` at commit 45f0275). A wrong band setting does not harm the stage at 0 dBm, but its output is not specified.
 
@@ -354,8 +372,12 @@ The drawn core covers 44,020 um^2. `python3 scripts/area.py --core-um2 44020` at
 ## Not signed off
 
 - The release run (`signoff run signoff/eskdualbandpa.toml --release` at commit 48c2a4e) ends "SIGNOFF FAIL eskdualbandpa (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals", because zvs_900 and zvs_1800 stand open.
-- The 1.95 V aim for every 1.8 V pair at ff_cold is missed by 11 to 21 mV (signoff/pending, vpair_margin_ff_cold). The specification's 1.98 V limit is met.
-- The second harmonic at 900 MHz is -15.4 dBc at worst against the row's -30 dBc (signoff/pending, h2_900).
+- The 1.95 V aim for every 1.8 V pair at ff_cold is missed (signoff/pending, vpair_margin_ff_cold).
+- With the regulator in the path, Pout at 900 MHz at ss_hot is 13.98 dBm at 0 dBm in and 13.97 dBm at -3 dBm in, under the 14 dBm rows, and the 1.98 V pair limit is missed through the supply ramps (2.289 V) and into a VSWR of 3 (1.992 V) at ff_cold (signoff/pending, pout_900, pout_900_low_drive, vpair_lv_sequence, vpair_lv_vswr).
+- The power-up run of `make modes` peaks at 1.9806 V across the pass device at tt (signoff/pending, mode_powerup_vpair).
+- Power control and the bursts are a first cut at tt. Their figures at the other corners, a stop at level 14, the level table's calibration (signoff/pending, level_table_calibration), ramp_ctrl's OpenROAD flow and its reset test in signoff are not run. supply_reg, ramp_dac and c2_switch are not drawn.
+- The model takes no account of the regulator, the DAC or the code.
+- The second harmonic at 900 MHz is -15.3 dBc at worst against the row's -30 dBc (signoff/pending, h2_900).
 - With the wiring's resistance from Magic's RC extraction in (`make wires`), Pout at 900 MHz at ss_hot is 13.874 dBm, under the 14 dBm row that the capacitance-only extraction meets at 14.03 dBm, and the wiring costs 0.151 and 0.198 dB against the 0.1 dB allowed (signoff/pending, pout_900_with_wiring and wiring_run).
 - The kit's antenna and density rules are not run on pa_core. The DRC run checks every other rule.
 - Wire resistance is not in the signoff runs, because Magic's RC extraction of pa_core is too large to simulate. `make wires` lumps its DC solve per net into the whole circuit instead.

@@ -1,7 +1,7 @@
 # The regulator in the path cost four rows that were met
 
 ## Symptom
-`signoff run signoff/eskdualbandpa.toml` on the working tree of commit dca84b2, the first with supply_reg, ramp_dac and the held logic in every whole-circuit bench, missed four rows that the run at commit 45f0275 met:
+`signoff run signoff/eskdualbandpa.toml` at commit 1aa4378, the first with supply_reg, ramp_dac and the held logic in every whole-circuit bench, missed four rows that the run at commit 45f0275 met:
 
 | row | before | with the regulator | at |
 |---|---|---|---|
