@@ -35,6 +35,6 @@ The landed network meets three of the four rows.
 - The choke, L2, C2 and Lp were searched on the whole circuit with `scripts/classe.py --tune`. The search scored the harmonics at tt, ss_hot and ff_cold, and held the technique row (failure note "The harmonic search lost the technique row at 900 MHz"). It ended at 13.79 nH, 3.20 nH, 7.39 pF and 5.54 nH.
 - C2 was then set to 7.0 pF by hand, from a scan of C2, the choke, L2 and Lp. Pout at 900 MHz at ss_hot and the technique row trade against each other along that scan, and 7.0 pF gives 14.03 dBm and 3.45 points.
 
-The filter costs 0.23 dB of Pout at 900 MHz at ss_hot (14.26 to 14.03 dBm) and 0.43 dB at 1.8 GHz (14.12 to 13.69 dBm). That is the budget at 900 MHz, and it leaves 0.03 dB. With pa_core's strap resistances in (`make wires` at commit 45f0275) Pout at 900 MHz at ss_hot is 13.95 dBm, under the row, and signoff/pending lists it as pout_900_with_straps.
+The filter costs 0.23 dB of Pout at 900 MHz at ss_hot (14.26 to 14.03 dBm) and 0.43 dB at 1.8 GHz (14.12 to 13.69 dBm). That is the budget at 900 MHz, and it leaves 0.03 dB. With pa_core's strap resistances in (`make wires` at commit 45f0275) Pout at 900 MHz at ss_hot is 13.95 dBm, under the row, and signoff/pending lists it. With the resistances from the RC extraction in place of the hand ladders, `make wires` at commit 1dcbc74 gives 13.874 dBm (pout_900_with_wiring).
 
 h2_900 stays in signoff/pending with its figure. A row that meets it needs a notch whose frequency holds over the cap corners and a lower-loss path for the harmonic current, or Pout to spare at 900 MHz for a larger L2.
