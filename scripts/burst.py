@@ -67,7 +67,10 @@ def enable_edges(waves):
 
 
 def ramp_lag(waves, hold_end):
-    """Largest delay of vddpa_reg behind the code's target at half the target's hold value, up and down."""
+    """Larger delay of vddpa_reg behind the code's target at half the target's hold value, up and down.
+
+    Each delay is signed, and negative where the supply crosses before its target.
+    """
     time, supply = waves["time"], waves["v(xdut.vddpa_reg)"]
     target = code_target(waves)
     held = float(np.interp(hold_end, time, target))
@@ -82,10 +85,8 @@ def ramp_lag(waves, hold_end):
             raise pout.RecordError(f"the supply or its target never crosses {half:.3f} V "
                                    f"{'upward' if rising else 'downward'}")
         first = wanted[0] if rising else wanted[-1]
-        after = reached[reached >= first - 1e-9]
-        if not len(after):
-            raise pout.RecordError("the supply never follows its target's crossing")
-        lags.append(after[0] - first)
+        # A supply that leads its target gives a negative lag, so take the nearest crossing.
+        lags.append(float(reached[np.argmin(np.abs(reached - first))] - first))
     return max(lags)
 
 

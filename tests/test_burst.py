@@ -87,3 +87,11 @@ def test_enable_that_never_falls_fails(tmp_path):
     waves["v(en_pa)"] = VDD * (waves["time"] > EN_RISE)
     with pytest.raises(burst.pout.RecordError, match="rise and then fall"):
         burst.enable_edges(waves)
+
+
+def test_supply_ahead_of_its_target_gives_a_negative_lag(tmp_path):
+    waves = burst.read_burst(write_burst(tmp_path / "burst.txt"))
+    time = waves["time"]
+    early = np.interp(time + 30e-9, time, burst.code_target(waves))
+    waves["v(xdut.vddpa_reg)"] = early
+    assert burst.ramp_lag(waves, HOLD_END) * 1e9 == pytest.approx(-30, abs=0.5)

@@ -170,7 +170,15 @@ burst_900 and burst_1800 run ramp_ctrl in d_cosim (Icarus) with the whole circui
 | M2's drain-gate, peak | 2.02 V | 3.80 V |
 | worst 1.8 V pair | 1.906 V | 1.894 V |
 
-The burst at 1.8 GHz took 18 minutes of one core at tt, and the one at 900 MHz 12 minutes. The other corners run outside CI (`make bursts`), and they were not run for this version.
+The burst at 1.8 GHz took 18 minutes of one core at tt, and the one at 900 MHz 12 minutes. The other corners run outside CI (`make bursts` at commit c5b54a1, its ramp lag worked out again by scripts/burst.py at the next commit, which takes the nearest crossing so that a supply ahead of its target gives a negative lag). No row holds them yet:
+
+| corner | hold Pout, 900 MHz / 1.8 GHz | vddpa_reg at en_pa's edges, worst | ramp lag, 900 MHz / 1.8 GHz | M2's drain-gate | worst 1.8 V pair |
+|---|---|---|---|---|---|
+| ss_hot | 14.01 / 13.72 dBm | 33.2 mV | 0.4 / 16.6 ns | 3.18 V | 1.821 V |
+| ss_cold | 15.03 / 14.91 dBm | 11.8 mV | 0.4 / 13.3 ns | 3.29 V | 1.829 V |
+| ff_cold | 17.69 / 16.60 dBm | 9.8 mV | 8.9 / 10.8 ns | 4.13 V | 2.002 V, over the limit |
+
+At ff_cold the worst 1.8 V pair through the burst is 2.002 V in both bands, over the 1.98 V limit (signoff/pending, burst_stress_ff_cold).
 
 ### Mode changes
 
@@ -375,7 +383,7 @@ The drawn core covers 44,020 um^2. `python3 scripts/area.py --core-um2 44020` at
 - The 1.95 V aim for every 1.8 V pair at ff_cold is missed (signoff/pending, vpair_margin_ff_cold).
 - With the regulator in the path, Pout at 900 MHz at ss_hot is 13.98 dBm at 0 dBm in and 13.97 dBm at -3 dBm in, under the 14 dBm rows, and the 1.98 V pair limit is missed through the supply ramps (2.289 V) and into a VSWR of 3 (1.992 V) at ff_cold (signoff/pending, pout_900, pout_900_low_drive, vpair_lv_sequence, vpair_lv_vswr).
 - The power-up run of `make modes` peaks at 1.9806 V across the pass device at tt (signoff/pending, mode_powerup_vpair).
-- Power control and the bursts are a first cut at tt. Their figures at the other corners, a stop at level 14, the level table's calibration (signoff/pending, level_table_calibration), ramp_ctrl's OpenROAD flow and its reset test in signoff are not run. supply_reg, ramp_dac and c2_switch are not drawn.
+- Power control and the bursts are a first cut at tt. The bursts' figures at the other corners are printed but held by no row, and at ff_cold their worst 1.8 V pair is 2.002 V. The power-control figures at the other corners, a stop at level 14, the level table's calibration (signoff/pending, level_table_calibration), ramp_ctrl's OpenROAD flow and its reset test in signoff are not run. supply_reg, ramp_dac and c2_switch are not drawn.
 - The model takes no account of the regulator, the DAC or the code.
 - The second harmonic at 900 MHz is -15.3 dBc at worst against the row's -30 dBc (signoff/pending, h2_900).
 - With the wiring's resistance from Magic's RC extraction in (`make wires`), Pout at 900 MHz at ss_hot is 13.874 dBm, under the 14 dBm row that the capacitance-only extraction meets at 14.03 dBm, and the wiring costs 0.151 and 0.198 dB against the 0.1 dB allowed (signoff/pending, pout_900_with_wiring and wiring_run).
