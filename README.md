@@ -30,9 +30,9 @@ You need ngspice with its d_cosim code model, Icarus Verilog, Magic, netgen and 
 | command | what it prints | time on 8 cores |
 |---|---|---|
 | `make sim` | pa_core's strap report, then Pout, drain efficiency, DC power, the stress figures, the switching point and the second and third harmonics of pa_900 and pa_1800 at tt, each with the rows it meets or misses | 90 s on a fresh clone |
-| `make test` | the pytest tests, the model's and ramp_ctrl's testbenches, pa_core's DRC, LVS and extraction, then a sign-off run of each configuration in `signoff/`, side by side, ending with a SIGNOFF line for each | about 19 minutes |
+| `make test` | the pytest tests, the model's and ramp_ctrl's testbenches, pa_core's DRC, LVS and extraction, then a sign-off run of each configuration in `signoff/`, side by side, ending with a SIGNOFF line for each | about 20 minutes |
 
-`make sim` builds the layout and the extraction that it needs, and it runs both benches even when a row is missed. It fails only when a bench prints no figures. The time of `make sim` is from a fresh clone at commit 48c2a4e with an empty HOME, and that of `make test` from the CI run below at commit c3ce146.
+`make sim` builds the layout and the extraction that it needs, and it runs both benches even when a row is missed. It fails only when a bench prints no figures. The time of `make sim` is from a fresh clone at commit 48c2a4e with an empty HOME, and that of `make test` from the CI runs below at commits c3ce146 and cde894c.
 
 ## Blocks
 
@@ -208,7 +208,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `make sizing` | characterises the stack and reports the network and the whole circuit on the extracted core (`scripts/classe.py`, whose `--tune` searches the network) |
 | `make crossings` | runs the crossings and rewrites `doc/crossings.md` |
 
-`.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`, which runs the three configurations side by side. Where pip refuses to install into the system's python3 (Debian's externally managed Python), it installs pytest and NumPy into a virtual environment under `build/venv` and puts it first on PATH for the rest of the run. Two clean clones at commit dbef6c1 were run with an empty HOME. With the usual PATH, whose python3 is a pyenv Python that pip installs into, `.ci/run` took 604 s on 8 cores, of which `make test` took 599 s. With only the system's python3 on PATH (`env -i PATH=/usr/local/bin:/usr/bin:/bin`), pip refused, the run built `build/venv` and took 538 s, of which `make test` took 524 s. Both ended SIGNOFF OPEN for eskdualbandpa, with only zvs_900 and zvs_1800 open, and SIGNOFF PASS for pa_core. With the harmonic rows and pa_vswr added, a clean clone at commit f86e47f with an empty HOME and the usual PATH ran `.ci/run` in 456 s, of which `make test` took 452 s. It ended SIGNOFF OPEN for eskdualbandpa, with zvs_900, zvs_1800 and the four harmonic rows open, and SIGNOFF PASS for pa_core. With the harmonic notches, a clean clone at commit be8a23a with an empty HOME and the usual PATH ran `.ci/run` in 522 s, of which `make test` took 518 s. It ended SIGNOFF OPEN for eskdualbandpa, with zvs_900, zvs_1800 and h2_900 open, and SIGNOFF PASS for pa_core. With supply_reg, ramp_dac and ramp_ctrl in, a clean clone at commit c3ce146 with an empty HOME and the usual PATH ran `.ci/run` in 1154 s (19 minutes), of which `make test` took 1150 s, and the three configurations ran side by side on 8 cores. It ended SIGNOFF OPEN for eskdualbandpa, with zvs_900, zvs_1800, h2_900, pout_900, pout_900_low_drive, vpair_lv_sequence and vpair_lv_vswr open, SIGNOFF PASS for eskdualbandpa_burst, and SIGNOFF PASS for pa_core. burst_1800 at tt is the longest run, 18 minutes of one core in an earlier run at commit 1aa4378, and one pa_1800 record of the new top level took 46 s at tt and 42 s at ss_hot against 34 s at ss_hot before.
+`.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`, which runs the three configurations side by side. Where pip refuses to install into the system's python3 (Debian's externally managed Python), it installs pytest and NumPy into a virtual environment under `build/venv` and puts it first on PATH for the rest of the run. Two clean clones at commit dbef6c1 were run with an empty HOME. With the usual PATH, whose python3 is a pyenv Python that pip installs into, `.ci/run` took 604 s on 8 cores, of which `make test` took 599 s. With only the system's python3 on PATH (`env -i PATH=/usr/local/bin:/usr/bin:/bin`), pip refused, the run built `build/venv` and took 538 s, of which `make test` took 524 s. Both ended SIGNOFF OPEN for eskdualbandpa, with only zvs_900 and zvs_1800 open, and SIGNOFF PASS for pa_core. With the harmonic rows and pa_vswr added, a clean clone at commit f86e47f with an empty HOME and the usual PATH ran `.ci/run` in 456 s, of which `make test` took 452 s. It ended SIGNOFF OPEN for eskdualbandpa, with zvs_900, zvs_1800 and the four harmonic rows open, and SIGNOFF PASS for pa_core. With the harmonic notches, a clean clone at commit be8a23a with an empty HOME and the usual PATH ran `.ci/run` in 522 s, of which `make test` took 518 s. It ended SIGNOFF OPEN for eskdualbandpa, with zvs_900, zvs_1800 and h2_900 open, and SIGNOFF PASS for pa_core. With supply_reg, ramp_dac and ramp_ctrl in, a clean clone at commit c3ce146 with an empty HOME and the usual PATH ran `.ci/run` in 1154 s (19 minutes), of which `make test` took 1150 s, and one at commit cde894c in 1232 s (make test 1228 s), with the same verdicts, and the three configurations ran side by side on 8 cores. It ended SIGNOFF OPEN for eskdualbandpa, with zvs_900, zvs_1800, h2_900, pout_900, pout_900_low_drive, vpair_lv_sequence and vpair_lv_vswr open, SIGNOFF PASS for eskdualbandpa_burst, and SIGNOFF PASS for pa_core. burst_1800 at tt is the longest run, 18 minutes of one core in an earlier run at commit 1aa4378, and one pa_1800 record of the new top level took 46 s at tt and 42 s at ss_hot against 34 s at ss_hot before.
 
 `signoff run signoff/eskdualbandpa.toml --release` at commit 48c2a4e ends with the line below, because zvs_900 and zvs_1800 stand open and a release admits no open item unless its row carries an out_of_reach record:
 

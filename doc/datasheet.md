@@ -170,7 +170,7 @@ burst_900 and burst_1800 run ramp_ctrl in d_cosim (Icarus) with the whole circui
 | M2's drain-gate, peak | 2.02 V | 3.80 V |
 | worst 1.8 V pair | 1.906 V | 1.894 V |
 
-The burst at 1.8 GHz took 18 minutes of one core at tt, and the one at 900 MHz 12 minutes. The other corners run outside CI (`make bursts` at commit c5b54a1, its ramp lag worked out again by scripts/burst.py at the next commit, which takes the nearest crossing so that a supply ahead of its target gives a negative lag). No row holds them yet:
+The burst at 1.8 GHz took 18 minutes of one core at tt, and the one at 900 MHz 12 minutes. The other corners run outside CI (`make bursts` at commit dc35660, its ramp lag worked out again by scripts/burst.py at the next commit, which takes the nearest crossing so that a supply ahead of its target gives a negative lag). No row holds them yet:
 
 | corner | hold Pout, 900 MHz / 1.8 GHz | vddpa_reg at en_pa's edges, worst | ramp lag, 900 MHz / 1.8 GHz | M2's drain-gate | worst 1.8 V pair |
 |---|---|---|---|---|---|
