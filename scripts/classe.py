@@ -184,9 +184,13 @@ def mim_side(capacitance, units):
 CORE = {"netlist": ROOT / "cells" / "pa_core.spice"}
 
 
+# The analog top level's leaf cells
+LEAF_CELLS = ("bias_buffer", "pa_driver", "pa_core", "c2_switch", "output_network", "ramp_dac", "supply_reg")
+
+
 def cells_text(values, core=None):
     text = ""
-    for cell in ("bias_buffer", "pa_driver", "pa_core", "c2_switch", "output_network", "ramp_dac", "supply_reg"):
+    for cell in LEAF_CELLS:
         path = (core or CORE["netlist"]) if cell == "pa_core" else ROOT / "cells" / f"{cell}.spice"
         body = path.read_text()
         if cell == "output_network":

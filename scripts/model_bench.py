@@ -16,7 +16,6 @@ import classe  # noqa: E402
 import pout  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAF_CELLS = ("bias_buffer", "pa_driver", "pa_core", "c2_switch", "output_network", "ramp_dac", "supply_reg")
 HARMONICS = 12
 LOAD_OHM = 50.0
 RECORD_S = 80e-9
@@ -37,7 +36,7 @@ class BenchError(Exception):
 def deck(bench, params=""):
     """A bench deck with the corner's header and netlist, and params set just before its control block."""
     title, body = (ROOT / "benches" / bench).read_text().split("\n", 1)
-    body = classe.inline_includes(body, tuple(f"cells/{cell}.spice" for cell in LEAF_CELLS))
+    body = classe.inline_includes(body, tuple(f"cells/{cell}.spice" for cell in classe.LEAF_CELLS))
     if params:
         body = body.replace(".control", f"{params}\n.control", 1)
     return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
