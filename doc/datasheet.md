@@ -203,7 +203,7 @@ Every row of the specification and every row of the project's own is met at ever
 | drain efficiency, 900 MHz | 0 dBm in | at least 30% | 42.7% | 36.2% (ss_hot) |
 | drain efficiency, 1.8 GHz | 0 dBm in | at least 20% | 38.0% | 31.3% (ss_hot) |
 | drain efficiency, 1.8 GHz, stretch | tt | at least 30% | 38.0% | |
-| shunt capacitance ratio, C_sh,L over C_sh,H | drain over its swing in each band | 1.8 to 2.2 | 1.973 | 1.870 (ff_cold), 2.149 (ss_cold) |
+| shunt capacitance ratio, C_sh,L over C_sh,H | charge drawn as the drain ramps from 0.1 vdd to 2.3 vdd (M3 on) or 2.5 vdd (M3 off), over that swing | 1.8 to 2.2 | 1.973 | 1.870 (ff_cold), 2.149 (ss_cold) |
 | shunt capacitance ratio under mismatch | 16 samples at tt | 1.8 to 2.2 | 1.973 | |
 | drain-gate peak, g5v0d10v5, 900 MHz | 1.89 V at ff_cold | at most 5.5 V | 2.44 V | 2.76 V (ff_cold) |
 | drain-gate peak, g5v0d10v5, 1.8 GHz | same | at most 5.5 V | 3.39 V | 3.90 V (ff_cold) |
@@ -242,6 +242,8 @@ Every row of the specification and every row of the project's own is met at ever
 | burst hold Pout | level 15, tt | within 1 dB of the static figure | 15.92 dBm (900 MHz), 15.63 dBm (1.8 GHz) | |
 | vddpa_reg at en_pa's edges | tt | at most 0.1 V | 17.6 mV worst | |
 | stress through the burst | tt | 5.5 V and 1.98 V | 3.80 V and 1.906 V | |
+
+A small-signal capacitance at one drain bias is another figure, and the row does not hold it.
 
 The switching-point rows ask the switch to turn on with the drain under a quarter of its peak. With this stack Sokal's finite-Q equations put the optimum load at 8.1 and 7.8 ohm for the extracted shunt capacitance, and every network that met these rows lost the output-power rows at ss_hot. The failure note "Near-zero-voltage switching costs the Pout rows at ss_hot" has the four attempts. Three harmonic rows are met. The second harmonic at 900 MHz is unmet: every network tried that lowers it costs more Pout at 900 MHz at ss_hot than the stage has (failure note "The low band's second harmonic costs more Pout at 900 MHz than the stage has"). The regulator's pass device costs 0.044 dB at 900 MHz at ss_hot, which takes both 900 MHz output-power rows at ss_hot under 14 dBm, and two of its nodes exceed 1.98 V through the supply ramps and into the mismatched load (failure note "The regulator in the path cost four rows that were met").
 
