@@ -238,7 +238,7 @@ Rows 25, 26 and 34 come from the same review and from the reading of the plan fo
      - risks reg_loop_stability
      - reg_loop's AC cases are level 0 and level 14 with en_pa high and no carrier.
      - reg_loop at every corner
-     - Fixed. Phase margin 60.3 to 68.8 degrees over both cases and the four corners (signoff sim at commit 1aa4378), held by the project row reg_loop_stability.
+     - Fixed. Phase margin 60.3 to 68.8 degrees over both cases and the four corners (signoff sim at commit 1aa4378), held by the specification's row reg_loop_stability.
    * - 37
      - en_pa can rise with vddpa_reg near 1.7 V: at power-up the error amplifier has no supply, and after a one-cycle reset in a level-15 hold the pass gate takes about 80 ns to slew.
      - risks the stress rows, and the burst starts with no ramp
